@@ -1,0 +1,45 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/skiaz.toml
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+FAST_RUN := build/signoff/skiaz.sim.fast/spec/fast/tt_vref_0.9
+
+# post scripts run as python3 from PATH, so the environment's python3 must be the venv's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all decks fast plot test pytest signoff clean
+
+all: fast plot
+
+$(VENV)/bin/activate: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+decks: $(VENV)/bin/activate
+	$(PYTHON) benches/make_decks.py
+	git diff --exit-code -- benches/*.sp
+
+fast: decks
+	$(SIGNOFF) sim $(CONFIG) fast --corner tt --at vref=0.9
+
+plot: $(VENV)/bin/activate
+	$(PYTHON) scripts/plot_fast.py $(FAST_RUN)/fast.raw doc/fast_tt.png
+
+test: pytest signoff
+
+pytest: $(VENV)/bin/activate
+	$(PYTHON) -m pytest -q tests
+
+signoff: decks
+	mkdir -p build
+	$(SIGNOFF) run $(CONFIG) > build/signoff.log 2>&1; status=$$?; \
+	cat build/signoff.log; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	echo "--- CPU seconds per bench"; \
+	$(PYTHON) scripts/bench_times.py build/signoff/skiaz || status=1; \
+	tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

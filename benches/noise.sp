@@ -1,0 +1,50 @@
+skiaz input-referred noise estimate from .noise at the auto-zero point
+
+* supplies and pins
+vsup vdd 0 {vdd}
+vvref vref_src 0 {vref}
+rvref vref_src vref 1k
+cvref vref 0 0.5p
+vinp inp_src 0 {vref} ac 1
+rinp inp_src inp 1k
+cinp inp 0 0.5p
+
+* phases held static
+* azstate 1 is auto-zero (shorts and ref closed), 0 is compare (in closed);
+* a stage input left floating in compare finds its trip point through the open short's leakage
+.param azstate = 1
+vin in 0 {(1-azstate)*vdd}
+vinb inb 0 {azstate*vdd}
+vref_phase ref 0 {azstate*vdd}
+vrefb refb 0 {(1-azstate)*vdd}
+vaz1 az1 0 {azstate*vdd}
+vaz1b az1b 0 {(1-azstate)*vdd}
+vaz2 az2 0 {azstate*vdd}
+vaz2b az2b 0 {(1-azstate)*vdd}
+ven en 0 {vdd}
+venb enb 0 0
+
+.include ../cells/skiaz_core.spice
+xcore inp vref y2s y2r in inb ref refb az1 az1b az2 az2b en enb vdd 0 skiaz_core
+
+* latch input pair as load
+cy2s y2s 0 10f
+cy2r y2r 0 10f
+
+.control
+* noise frozen on the stage 1 inputs when the shorts open
+noise v(xcore.xs.a1, xcore.xr.a1) vinp dec 10 1k 100g
+let sampled_v = onoise_total
+* compare: gain to the stage 1 input, and the chain's own noise
+alterparam azstate = 0
+reset
+ac lin 1 1meg 1meg
+let k1 = mag(v(xcore.xs.a1)) / mag(v(inp))
+noise v(y2s, y2r) vinp dec 10 10meg 10g
+let compare_v = inoise_total
+let temp_c = temper
+write noise.raw sampled_v k1 compare_v
+shell python3 $ROOT/scripts/cpu_seconds.py
+.endc
+
+.end

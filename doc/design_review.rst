@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan of skiaz was reviewed before any circuit existed, by reading and hand
+calculation. A second set of four cases was raised later against the same plan.
+Each finding that held is listed here with its failing case, its severity, the
+fix taken and the test or run that covers it. Runs named "not built yet" are
+still to come and stand in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - At ss_cold with vref 1.4 V, an input that changed at the clock edge
+       crossed vref through the pin's 1 kOhm and 0.5 pF before the latch
+       strobed, so the +5 mV decision read the next level.
+     - serious
+     - ``in`` opens first after the rising edge and defines the sampling
+       instant, lclk is derived from the falling edge of ``in``, and every
+       bench changes inp 2 ns after the rising edge.
+     - fast and startup benches with full-range steps before every
+       near-threshold decision (decide_typical at tt in CI, decide_fast at
+       every corner). The hold-time sweep of the inp edge at ss_cold is not
+       built yet.
+   * - DR2
+     - One sign-off run with the extracted core was estimated at about 190
+       CPU minutes, near CI's limit on two cores.
+     - serious
+     - 0.1 ns largest step, eight judged decisions after two unjudged cycles,
+       faults aimed at short benches, and a CPU time printed for every run.
+     - Every deck writes the CPU seconds of its ngspice process, and
+       ``make test`` prints them per bench. The README gives the offset run
+       at ss_cold and each bench at tt.
+   * - DR3
+     - Each shorted stage is a two-pole loop with a damping factor near 0.5
+       for stage 1, so a short of 0.6 to 20 kOhm overshoots 4 to 18 % at tt.
+     - serious
+     - The shorts are sized for gm·R within the damping condition, ``ref``
+       closes before the shorts so each short closes near its stored point,
+       and overshoot is measured on every stage input and output.
+     - az_settle and az_ringing rows in both modes; the fast and low-power
+       benches print each stage input's distance from trip when its short
+       closes (a1_close_mv, a2_close_mv).
+   * - DR4
+     - At ss, -40 °C and 1.62 V both devices of the in and ref switches have
+       little overdrive near 0.9 to 1.05 V, so a small gate is near 10 kOhm.
+     - serious
+     - The in and ref switches use long-channel lvt nfets and pfets sized
+       from a DC sweep of their resistance over 0.3 to 1.4 V at that corner.
+     - Block bench tg_sweep at ss_cold (benches/blocks). The fast bench at
+       the worst threshold from that sweep at ss_cold is not run yet.
+   * - DR5
+     - With Cc2 at 100 fF the chain gain at the strobe is 20 to 40, so latch
+       offset and stage 2 trip mismatch reach 1.3 to 2.3 mV at the input.
+     - serious
+     - Cc2 is 200 fF from unit capacitors, the chain gain at the strobe is
+       at least 70, and the latch input devices are at least 2 µm² each.
+     - Block bench core prints the chain gain; the fast and low-power
+       benches print y2s and y2r at the strobe (strobe_diff_min_mv). The
+       30-sample spread of y2s - y2r at ss_cold is not run yet.
+   * - DR6
+     - The latch reset kicked stage 2 about 1 ns before az2 opened at
+       ss_cold, leaving a residue that depends on the last decision.
+     - serious
+     - lclk falls early in auto-zero, after the SR latch has switched and
+       before the shorts close.
+     - settle_ratio on a2s and a2r in both modes. The rising and falling
+       low-power stair at ss_cold is not run yet.
+   * - DR7
+     - At ss_cold in low power a short az1 to az2 gap stores under 10 % of
+       stage 1's injection, which then moves both halves by the whole chain
+       gain.
+     - minor
+     - The az1 to az2 gap stores at least 90 % of the step in both modes,
+       and the clock generator lengthens it in low-power mode.
+     - The fast and low-power benches print y2s and y2r at the strobe. The
+       stage bench of y1 after az1 opens, which also feeds the model, is not
+       built yet.
+   * - DR8
+     - A flipped record with its edge between +0.75 and +1.0 mV returned
+       -0.75 mV, and an edgeless record returned ±8 mV.
+     - minor
+     - The offset code refuses a record whose lead-in or lowest level is not
+       0, whose highest level is not 1, or that has no edge in the stair.
+     - pytest: flipped and edgeless stairs are refused, clean stairs with
+       edges at -2.125 and +1.875 mV return exactly those values.
+   * - DR9
+     - Both halves' Cc1 hang on the vref pin in auto-zero, so the pin alone
+       has a 1.2 ns time constant at ss_cold with the high cap corner.
+     - minor
+     - The budget carries the pin capacitance and separates the differential
+       return of the far plate from the common recovery of the pin.
+     - The fast bench prints the vref pin error when az1 opens
+       (vref_error_mv) beside settle_ratio for a1s and a1r.

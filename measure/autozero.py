@@ -1,0 +1,138 @@
+"""Auto-zero loops: settling, ringing and the unjudged extras."""
+
+import sys
+
+import numpy as np
+
+from measure import MeasureError
+from measure import stimulus
+from measure.decisions import crossings, expected_at_edges
+
+SETTLE_BAND_V = 1e-3
+RINGING_MIN_V = 50e-3
+
+STAGE_NODES = {
+    "az1": ("a1s", "y1s", "a1r", "y1r"),
+    "az2": ("a2s", "y2s", "a2r", "y2r"),
+}
+CLOSE_NODES = {"az1": ("a1s", "a1r"), "az2": ("a2s", "a2r")}
+
+
+def phases(time, az, vdd):
+    """Complete auto-zero phases: rising crossing of vdd/2 to falling crossing of 0.9 vdd."""
+    rises = crossings(time, az, vdd / 2)
+    halves = crossings(time, az, vdd / 2, rising=False)
+    opens = crossings(time, az, 0.9 * vdd, rising=False)
+    result = []
+    for start in rises:
+        later = halves[halves > start]
+        if not len(later):
+            continue
+        ends = opens[(opens > start) & (opens <= later[0])]
+        if not len(ends):
+            raise MeasureError("auto-zero phase at %.2f ns never reaches 0.9 vdd" % start)
+        result.append((start, ends[-1]))
+    return result
+
+
+def window(time, values, start, end):
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]))
+    return t, v
+
+
+def settle_ratio(time, values, start, end):
+    """Share of the phase after which the node stays within 1 mV of its end value."""
+    t, v = window(time, values, start, end)
+    distance = np.abs(v - v[-1])
+    outside = np.nonzero(distance > SETTLE_BAND_V)[0]
+    if not len(outside):
+        return 0.0
+    i = outside[-1]
+    share = (distance[i] - SETTLE_BAND_V) / (distance[i] - distance[i + 1])
+    return (t[i] + share * (t[i + 1] - t[i]) - start) / (end - start)
+
+
+def overshoot(time, values, start, end):
+    """Overshoot in % of the largest excursion from the end value, None when that is under 50 mV."""
+    t, v = window(time, values, start, end)
+    excursion = v - v[-1]
+    largest = np.argmax(np.abs(excursion))
+    peak = excursion[largest]
+    if abs(peak) <= RINGING_MIN_V:
+        return None
+    after = excursion[largest:]
+    beyond = -after.min() if peak > 0 else after.max()
+    return 100 * max(beyond, 0.0) / abs(peak)
+
+
+def loop_figures(time, record, vdd):
+    """Largest settle_ratio and overshoot_pct over every phase and node, overshoot None if no phase qualifies."""
+    ratios, overshoots = [], []
+    for switch, nodes in STAGE_NODES.items():
+        for start, end in phases(time, record[switch], vdd):
+            for node in nodes:
+                ratios.append(settle_ratio(time, record[node], start, end))
+                value = overshoot(time, record[node], start, end)
+                if value is not None:
+                    overshoots.append(value)
+    if not ratios:
+        raise MeasureError("no complete auto-zero phase in the record")
+    if not overshoots:
+        print("overshoot_pct: no auto-zero phase moves a node by more than 50 mV", file=sys.stderr)
+    return max(ratios), (max(overshoots) if overshoots else None)
+
+
+def strobe_figures(time, record, edges, bench, vref, vdd):
+    """Latch input at the strobe of every judged near-threshold decision."""
+    levels = stimulus.BENCHES[bench]["levels"]
+    period = stimulus.BENCHES[bench]["period_ns"]
+    expected = expected_at_edges(bench, vref)
+    strobes = crossings(time, record["lclk"], vdd / 2)
+    differences, common = [], []
+    for k in stimulus.BENCHES[bench]["judged"]:
+        if not stimulus.is_near(levels[k - 1]):
+            continue
+        found = strobes[(strobes > edges[k]) & (strobes < edges[k] + period / 2)]
+        if not len(found):
+            raise MeasureError("no latch strobe after the clock edge at %.2f ns" % edges[k])
+        y2s = np.interp(found[0], time, record["y2s"])
+        y2r = np.interp(found[0], time, record["y2r"])
+        sign = 1 if expected[k] else -1
+        differences.append(sign * (y2s - y2r))
+        common.append((y2s + y2r) / 2)
+    return {
+        "strobe_diff_min_mv": 1e3 * min(differences),
+        "strobe_cm_min_v": min(common),
+        "strobe_cm_max_v": max(common),
+    }
+
+
+def vref_error_mv(time, record, vdd):
+    """Signed vref pin error of largest magnitude when az1 opens."""
+    opens = crossings(time, record["az1"], vdd / 2, rising=False)
+    if not len(opens):
+        raise MeasureError("az1 never opens")
+    errors = np.interp(opens, time, record["vref"]) - np.interp(opens, time, record["vref_src"])
+    return 1e3 * errors[np.argmax(np.abs(errors))]
+
+
+def close_distance_mv(time, record, vdd, switch):
+    """Largest distance of a stage input from its end-of-phase value as its short closes, first phase left out."""
+    distances = []
+    for start, end in phases(time, record[switch], vdd)[1:]:
+        for node in CLOSE_NODES[switch]:
+            values = np.interp([start, end], time, record[node])
+            distances.append(abs(values[0] - values[1]))
+    if not distances:
+        raise MeasureError("%s has a single complete phase" % switch)
+    return 1e3 * max(distances)
+
+
+def extras(time, record, edges, bench, vref, vdd):
+    figures = strobe_figures(time, record, edges, bench, vref, vdd)
+    figures["vref_error_mv"] = vref_error_mv(time, record, vdd)
+    figures["a1_close_mv"] = close_distance_mv(time, record, vdd, "az1")
+    figures["a2_close_mv"] = close_distance_mv(time, record, vdd, "az2")
+    return figures

@@ -1,0 +1,102 @@
+"""Figures of one bench run: python3 -m measure.post fast|lowpower|ripple|offset|startup"""
+
+import os
+import sys
+from pathlib import Path
+
+from measure import MeasureError
+from measure import autozero, decisions, offset, stimulus, supply
+from measure.raw import read_raw
+
+LOOP_VECTORS = ("az1", "az2", "lclk", "vref", "vref_src",
+                "a1s", "y1s", "a1r", "y1r", "a2s", "y2s", "a2r", "y2r")
+VECTORS = {
+    "fast": ("clk", "out", "idd") + LOOP_VECTORS,
+    "lowpower": ("clk", "out", "idd") + LOOP_VECTORS,
+    "ripple": ("clk", "out"),
+    "offset": ("clk", "out"),
+    "startup": ("clk", "out", "vdd"),
+}
+IDD_SCALE = {"fast": ("idd_ma", 1e3), "lowpower": ("idd_ua", 1e6)}
+
+
+def environment(name, required=True):
+    value = os.environ.get(name)
+    if value is None:
+        if required:
+            raise MeasureError("%s is not set" % name)
+        return None
+    try:
+        return float(value) if name != "SIGNOFF_DIR" else value
+    except ValueError:
+        raise MeasureError("%s=%r is not a number" % (name, value)) from None
+
+
+def load(bench, run_dir):
+    record = read_raw(Path(run_dir) / ("%s.raw" % bench))
+    record.require("time", *VECTORS[bench])
+    time = record["time"] * 1e9
+    stop = stimulus.BENCHES[bench]["stop_ns"]
+    if time[-1] < stop - 0.5:
+        raise MeasureError("%s: record ends at %.2f ns, before %.2f ns" % (record.path, time[-1], stop))
+    return time, record
+
+
+def measure(bench, run_dir, vdd, vref):
+    time, record = load(bench, run_dir)
+    # the clock buffer runs from the bench supply, which is at vdd from the start, so even in startup
+    # the clock is read against vdd/2 and only the output against the ramping v(vdd)
+    edges = decisions.clock_edges(time, record["clk"], vdd, bench)
+    out = record["out"]
+
+    if bench == "offset":
+        return {"offset_mv": offset.offset_mv(time, out, edges, vdd)}
+    if bench == "startup":
+        return {"cycles": decisions.startup_cycles(time, out, record["vdd"], edges, bench, vref)}
+
+    figures = {"errors": decisions.count_errors(time, out, edges, bench, vref, vdd)}
+    if bench == "ripple":
+        return figures
+    if bench == "fast":
+        figures["delay_ns"] = decisions.worst_delay(time, out, edges, bench, vref, vdd)
+
+    name, scale = IDD_SCALE[bench]
+    first, last = stimulus.BENCHES[bench]["idd_edges"]
+    figures[name] = scale * supply.mean_current(time, record["idd"], edges[first], edges[last])
+
+    settle, ringing = autozero.loop_figures(time, record, vdd)
+    figures["settle_ratio"] = settle
+    if ringing is not None:
+        figures["overshoot_pct"] = ringing
+    figures.update(autozero.extras(time, record, edges, bench, vref, vdd))
+    return figures
+
+
+def format_value(value):
+    if isinstance(value, int):
+        return str(value)
+    return "%.4f" % value
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in stimulus.BENCHES:
+        print("usage: python3 -m measure.post %s" % "|".join(stimulus.BENCHES), file=sys.stderr)
+        return 2
+    bench = argv[0]
+    try:
+        run_dir = environment("SIGNOFF_DIR")
+        vdd = environment("SIGNOFF_VDD")
+        vref = environment("SIGNOFF_VREF", required=bench not in ("offset", "startup"))
+        # stair and start-up levels are relative to vref, so any value serves there
+        figures = measure(bench, run_dir, vdd, 0.9 if vref is None else vref)
+    except MeasureError as error:
+        print("measure.post %s: %s" % (bench, error), file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print("%s = %s" % (name, format_value(value)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

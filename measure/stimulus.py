@@ -1,0 +1,87 @@
+"""Stimulus of the skiaz benches, shared with benches/make_decks.py.
+
+Levels are offsets in mV from vref, or FAR_LO and FAR_HI, which stand for
+an absolute end of the 0.3 to 1.4 V range.  Times are in ns.
+"""
+
+FAR_LO = "far_lo"
+FAR_HI = "far_hi"
+
+FIRST_EDGE_NS = 1.0
+LEVEL_DELAY_NS = 2.0
+LEVEL_RAMP_NS = 1.0
+SUPPLY_RAMP_NS = 100.0
+
+DECISION_LEVELS = [
+    5.0, -5.0,
+    FAR_LO, 5.0, FAR_HI, -5.0,
+    FAR_HI, 5.0, FAR_LO, -5.0,
+    5.0, -5.0,
+]
+
+STAIR_LEAD_IN = 3
+STAIR_LEVELS = [-8.0] * STAIR_LEAD_IN + [-8.0 + 0.25 * i for i in range(65)]
+
+STARTUP_LEVELS = [5.0 if j % 2 == 0 else -5.0 for j in range(15)]
+
+# judged: clock edges whose decisions count; idd_edges: edges bounding the current average
+BENCHES = {
+    "fast": {
+        "period_ns": 20.0, "stop_ns": 245.0, "levels": DECISION_LEVELS,
+        "judged": list(range(3, 13)), "idd_edges": (10, 12),
+    },
+    "lowpower": {
+        "period_ns": 200.0, "stop_ns": 2405.0, "levels": DECISION_LEVELS,
+        "judged": list(range(3, 13)), "idd_edges": (10, 12),
+    },
+    "ripple": {
+        "period_ns": 20.0, "stop_ns": 245.0, "levels": DECISION_LEVELS,
+        "judged": list(range(3, 13)),
+    },
+    "offset": {
+        "period_ns": 20.0, "stop_ns": 1364.0, "levels": STAIR_LEVELS,
+        "judged": list(range(1, 69)),
+    },
+    "startup": {
+        "period_ns": 20.0, "stop_ns": 285.0, "levels": STARTUP_LEVELS,
+        "judged": list(range(5, 15)), "supply_ramp_ns": SUPPLY_RAMP_NS,
+    },
+}
+
+
+def far_lo(vref):
+    return 1.4 if vref < 0.31 else 0.3
+
+
+def far_hi(vref):
+    return 0.3 if vref > 1.39 else 1.4
+
+
+def level_volts(level, vref):
+    if level == FAR_LO:
+        return far_lo(vref)
+    if level == FAR_HI:
+        return far_hi(vref)
+    return vref + level * 1e-3
+
+
+def is_near(level):
+    return level not in (FAR_LO, FAR_HI)
+
+
+def expected(level, vref):
+    """1 when the level lies above vref."""
+    return int(level_volts(level, vref) > vref)
+
+
+def nominal_edges(bench):
+    """Rising edges of the clock source, k = 0, 1, ... up to the stop time."""
+    settings = BENCHES[bench]
+    period = settings["period_ns"]
+    count = int((settings["stop_ns"] - FIRST_EDGE_NS) // period) + 1
+    return [FIRST_EDGE_NS + k * period for k in range(count)]
+
+
+def level_change_ns(bench, j):
+    """Start of the 1 ns ramp to level j (j >= 1)."""
+    return FIRST_EDGE_NS + j * BENCHES[bench]["period_ns"] + LEVEL_DELAY_NS

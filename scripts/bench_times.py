@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Prints the CPU seconds of every bench of a signoff run.
+
+Usage: python3 scripts/bench_times.py build/signoff/skiaz
+Each run folder (one holding run.sp) must hold the cpu.txt that its deck
+wrote through scripts/cpu_seconds.py; a run folder without one is an error.
+"""
+
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+
+def collect(report_dir):
+    report_dir = Path(report_dir)
+    decks = sorted(report_dir.rglob("run.sp"))
+    if not decks:
+        raise ValueError(f"no run folders under {report_dir}")
+    seconds = defaultdict(dict)
+    for deck in decks:
+        run = deck.parent
+        parts = run.relative_to(report_dir).parts
+        if "spec" not in parts or parts.index("spec") + 2 > len(parts):
+            raise ValueError(f"unexpected run folder {run}")
+        bench = parts[parts.index("spec") + 1]
+        label = "/".join(parts[parts.index("spec") + 2:])
+        cpu_file = run / "cpu.txt"
+        if not cpu_file.is_file():
+            raise ValueError(f"{run} has no cpu.txt")
+        text = cpu_file.read_text().strip()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{cpu_file} holds {text!r}, not a number") from None
+        if value < 0:
+            raise ValueError(f"{cpu_file} holds a negative time")
+        seconds[bench][label] = value
+    return dict(seconds)
+
+
+def table(seconds):
+    lines = ["| bench | runs | CPU s total | CPU s mean | CPU s largest (run) |",
+             "|---|---|---|---|---|"]
+    for bench in sorted(seconds):
+        runs = seconds[bench]
+        largest = max(runs, key=runs.get)
+        total = sum(runs.values())
+        lines.append("| %s | %d | %.1f | %.1f | %.1f (%s) |" % (
+            bench, len(runs), total, total / len(runs), runs[largest], largest))
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    try:
+        seconds = collect(argv[1])
+    except (OSError, ValueError) as error:
+        print(f"bench_times: {error}", file=sys.stderr)
+        return 1
+    print(table(seconds))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

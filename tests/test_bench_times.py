@@ -1,0 +1,47 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import bench_times  # noqa: E402
+
+
+def make_run(root, bench, label, cpu):
+    run = root / "spec" / bench / label
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text("title\n.end\n")
+    if cpu is not None:
+        (run / "cpu.txt").write_text(cpu)
+    return run
+
+
+def test_totals_and_largest_in_both_orders(tmp_path):
+    make_run(tmp_path, "fast", "tt_vref_0.3", "4.0\n")
+    make_run(tmp_path, "fast", "tt_vref_0.9", "12.5\n")
+    make_run(tmp_path, "offset", "tt_seed_1", "30.0\n")
+    make_run(tmp_path, "offset", "tt_seed_2", "20.0\n")
+    seconds = bench_times.collect(tmp_path)
+    assert seconds["fast"] == {"tt_vref_0.3": 4.0, "tt_vref_0.9": 12.5}
+    text = bench_times.table(seconds)
+    assert "| fast | 2 | 16.5 | 8.2 | 12.5 (tt_vref_0.9) |" in text
+    assert "| offset | 2 | 50.0 | 25.0 | 30.0 (tt_seed_1) |" in text
+
+
+def test_missing_cpu_file_fails(tmp_path):
+    make_run(tmp_path, "fast", "tt_vref_0.3", "4.0\n")
+    make_run(tmp_path, "fast", "tt_vref_0.9", None)
+    with pytest.raises(ValueError, match="no cpu.txt"):
+        bench_times.collect(tmp_path)
+
+
+def test_garbled_cpu_file_fails(tmp_path):
+    make_run(tmp_path, "startup", "tt_vref_0.9", "cpu_s = 3\n")
+    with pytest.raises(ValueError, match="not a number"):
+        bench_times.collect(tmp_path)
+
+
+def test_empty_report_fails(tmp_path):
+    with pytest.raises(ValueError, match="no run folders"):
+        bench_times.collect(tmp_path)
+    assert bench_times.main(["bench_times.py", str(tmp_path)]) == 1

@@ -1,0 +1,47 @@
+# Clock generator and decision blocks
+
+## Design
+
+The clock generator (skiaz_clkgen) is static CMOS. Each phase is a gate that waits for the phase before it, so the order of the edges follows from the structure. The one exception is ref closing after lclk rises. Both start from the falling edge of `in`, and ref has the longer chain (three inverters, an AOI gate and its driver, against a NOR3 and two inverters). `in` is nor(clk, ref delayed), so it opens one gate after clk rises and closes only after ref has opened. `lclk` is nor(clkb, in, x), where x is ref delayed, so the strobe starts from the falling edge of `in` and ends once ref has closed. `az1` is clk·x·lclkb, taken from `lclk` itself so that it waits for the latch reset. `az2` is `az1` through an asymmetric delay whose slow rise sets the az1 to az2 gap at the falling edge. In fast mode (speed high) a stronger pull-up joins the weak long-channel one and shortens the gap. `ref` is clk·(in delayed) + az2, so it holds until az2 has opened. Each phase and its complement are driven from one node, one branch through an inverter and the other through an always-on pass gate of matching delay.
+
+The StrongARM latch (skiaz_latch) has an 8/0.25 um nfet_01v8_lvt input pair, a precharge pfet on each output and on each input-pair drain, and evaluates while its clock is high. Its outputs set and reset a NAND SR latch (skiaz_srlatch), whose output buffer is driven from qb. The register (skiaz_dff) is a static transmission-gate master-slave flip-flop that captures on the rising edge of rclk.
+
+## Benches
+
+All figures below come from the schematic, with estimated wire loads. Every bench was run with `signoff sim benches/blocks/logic.toml BENCH --corner CORNER` from the project root. Times are from the 50% crossing of clk at the clock generator pin to the 50% crossing of the phase, in ns.
+
+clkgen.sp runs fast mode at 50 MHz and clkgen_lp.sp low-power mode at 5 MHz. The clock comes through sky130_fd_sc_hd__clkbuf_4 with 150 ps edges. Each switch phase is loaded by 50 fF (in, ref) or 80 fF (az1, az2), lclk by a skiaz_latch and rclk by a skiaz_dff. ref_in_gap_ns is the smaller of the two intervals in which neither in nor ref is above 10% of the supply. skew_ns is the largest difference between a phase and its complement. The supply current is averaged over three whole cycles.
+
+| Figure | fast tt | fast ss_cold | fast ff_hot | low power tt | low power ss_cold | low power ff_hot |
+|---|---|---|---|---|---|---|
+| in_open_ns | 0.177 | 0.233 | 0.148 | 0.177 | 0.233 | 0.148 |
+| lclk_rise_ns | 0.347 | 0.509 | 0.273 | 0.347 | 0.509 | 0.273 |
+| ref_close_ns | 0.924 | 1.277 | 0.728 | 0.924 | 1.274 | 0.727 |
+| lclk_fall_ns | 1.299 | 1.836 | 1.027 | 1.299 | 1.831 | 1.026 |
+| az1_close_ns | 1.692 | 2.420 | 1.323 | 1.692 | 2.419 | 1.320 |
+| az2_close_ns | 2.309 | 3.407 | 1.763 | 2.312 | 3.405 | 1.763 |
+| rclk_fall_ns | 0.190 | 0.291 | 0.151 | 0.190 | 0.291 | 0.151 |
+| az1_open_ns | 0.273 | 0.406 | 0.213 | 0.268 | 0.395 | 0.213 |
+| az2_open_ns | 1.497 | 2.745 | 1.028 | 4.835 | 9.242 | 3.150 |
+| ref_open_ns | 1.840 | 3.304 | 1.285 | 5.182 | 9.805 | 3.407 |
+| in_close_ns | 2.250 | 3.954 | 1.599 | 5.596 | 10.454 | 3.712 |
+| rclk_rise_ns | 0.200 | 0.335 | 0.150 | 0.195 | 0.311 | 0.146 |
+| ref_in_gap_ns | 0.244 | 0.425 | 0.164 | 0.243 | 0.427 | 0.165 |
+| skew_ns | 0.028 | 0.066 | 0.016 | 0.033 | 0.067 | 0.015 |
+| order_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| supply current | 0.0773 mA | 0.0681 mA | 0.0900 mA | 7.79 uA | 6.80 uA | 10.45 uA |
+
+Note that the ss_cold delays are less than twice those at tt, because the bench clock buffer runs from the same corner supply and its output is the time reference.
+
+latch.sp strobes skiaz_latch at 50 MHz with a 1.4 ns pulse through sky130_fd_sc_hd__clkbuf_4. The inputs swing 350 mV differential (70 times 5 mV) about the common mode cm, alternate in sign every cycle, and come through 5 kOhm with 10 fF. skiaz_srlatch and skiaz_dff follow, and out and q are each loaded by sky130_fd_sc_hd__inv_2 and 20 fF. latch_decide_ns runs from the strobe to the falling latch output, and latch_delay_ns from the strobe to out, over the seven decisions after the first. All eight values of out and q are judged.
+
+| Figure | tt, cm 0.6 / 0.9 / 1.2 V | ss_cold, cm 0.6 / 0.9 / 1.2 V | ff_hot, cm 0.6 / 0.9 / 1.2 V |
+|---|---|---|---|
+| latch_decide_ns | 0.298 / 0.117 / 0.080 | 0.404 / 0.135 / 0.095 | 0.256 / 0.110 / 0.072 |
+| latch_delay_ns | 0.555 / 0.331 / 0.300 | 0.837 / 0.482 / 0.419 | 0.438 / 0.281 / 0.242 |
+| out_errors | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| q_errors | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+
+## Not yet run
+
+The corners ff_hot_low and ss_cold_high were not run, and no mismatch samples were taken. The latch offset, its kickback onto stage 2 and metastability at small inputs are untested. The in_open_ns and lclk_rise_ns figures at tt are later than the plan's 0.1 and 0.2 ns, and the fast-mode az1 to az2 gap at the falling edge is 1.22 ns at tt against 1.05 ns.
