@@ -27,6 +27,14 @@ venb enb 0 0
 .include ../cells/skiaz_core.spice
 xcore inp vref y2s y2r in inb ref refb az1 az1b az2 az2b en enb vdd 0 skiaz_core
 
+* operating point at the trip points in both states
+* junction leakage leaves an open stage input far from its trip point in a dc solution, so a
+* noiseless 1 MH inductor closes each stage for the operating point; above 10 kHz it is open
+lb1s xcore.xs.a1 xcore.xs.y1 1e6
+lb1r xcore.xr.a1 xcore.xr.y1 1e6
+lb2s xcore.xs.a2 y2s 1e6
+lb2r xcore.xr.a2 y2r 1e6
+
 * latch input pair as load
 cy2s y2s 0 10f
 cy2r y2r 0 10f
@@ -34,16 +42,29 @@ cy2r y2r 0 10f
 .control
 * noise frozen on the stage 1 inputs when the shorts open
 noise v(xcore.xs.a1, xcore.xr.a1) vinp dec 10 1k 100g
-let sampled_v = onoise_total
-* compare: gain to the stage 1 input, and the chain's own noise
+let sampled = onoise_total
+set sampled_value = "$&sampled"
+
+* compare: gains at 10 MHz, and the chain's own output noise from 10 MHz up,
+* since the auto-zero removes what is slower than a phase
 alterparam azstate = 0
 reset
-ac lin 1 1meg 1meg
-let k1 = mag(v(xcore.xs.a1)) / mag(v(inp))
+ac lin 1 10meg 10meg
+let k1_here = mag(v(xcore.xs.a1)) / mag(v(inp))
+let gain_here = mag(v(y2s) - v(y2r)) / mag(v(inp))
+set k1_value = "$&k1_here"
+set gain_value = "$&gain_here"
 noise v(y2s, y2r) vinp dec 10 10meg 10g
-let compare_v = inoise_total
-let temp_c = temper
-write noise.raw sampled_v k1 compare_v
+let compare = onoise_total
+set compare_value = "$&compare"
+
+* analyses leave their values in separate plots, so gather them in one
+setplot new
+let sampled_v = $sampled_value
+let k1 = $k1_value
+let gain = $gain_value
+let compare_out_v = $compare_value
+write noise.raw sampled_v k1 gain compare_out_v
 shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 

@@ -1,11 +1,11 @@
-"""Figures of one bench run: python3 -m measure.post fast|lowpower|ripple|offset|startup"""
+"""Figures of one bench run: python3 -m measure.post fast|lowpower|ripple|offset|startup|noise"""
 
 import os
 import sys
 from pathlib import Path
 
 from measure import MeasureError
-from measure import autozero, decisions, offset, stimulus, supply
+from measure import autozero, decisions, noise, offset, stimulus, supply
 from measure.raw import read_raw
 
 LOOP_VECTORS = ("az1", "az2", "lclk", "vref", "vref_src",
@@ -80,12 +80,15 @@ def format_value(value):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in stimulus.BENCHES:
-        print("usage: python3 -m measure.post %s" % "|".join(stimulus.BENCHES), file=sys.stderr)
+    benches = list(stimulus.BENCHES) + ["noise"]
+    if len(argv) != 1 or argv[0] not in benches:
+        print("usage: python3 -m measure.post %s" % "|".join(benches), file=sys.stderr)
         return 2
     bench = argv[0]
     try:
         run_dir = environment("SIGNOFF_DIR")
+        if bench == "noise":
+            return report(noise.noise_figures(run_dir))
         vdd = environment("SIGNOFF_VDD")
         vref = environment("SIGNOFF_VREF", required=bench not in ("offset", "startup"))
         # stair and start-up levels are relative to vref, so any value serves there
@@ -93,6 +96,10 @@ def main(argv=None):
     except MeasureError as error:
         print("measure.post %s: %s" % (bench, error), file=sys.stderr)
         return 1
+    return report(figures)
+
+
+def report(figures):
     for name, value in figures.items():
         print("%s = %s" % (name, format_value(value)))
     return 0

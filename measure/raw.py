@@ -48,7 +48,7 @@ def _header_value(lines, key, path):
     raise RawError("%s: header has no %r line" % (path, key))
 
 
-def _parse_header(text, path):
+def _parse_header(text, path, min_points):
     lines = text.split("\n")
     if not lines or not lines[0].startswith("Title:"):
         raise RawError("%s: not an ngspice raw file (no Title line)" % path)
@@ -61,7 +61,7 @@ def _parse_header(text, path):
         points = int(_header_value(lines, "No. Points", path))
     except ValueError:
         raise RawError("%s: garbled variable or point count" % path) from None
-    if count < 1 or points < 2:
+    if count < 1 or points < min_points:
         raise RawError("%s: %d variables and %d points" % (path, count, points))
 
     try:
@@ -81,7 +81,8 @@ def _parse_header(text, path):
     return names, points
 
 
-def read_raw(path):
+def read_raw(path, min_points=2):
+    """One real plot; min_points=1 for the single values of a .noise or .op summary."""
     path = Path(path)
     if not path.is_file():
         raise RawError("%s: no such raw file" % path)
@@ -96,7 +97,7 @@ def read_raw(path):
         header = data[:position + 1].decode("ascii")
     except UnicodeDecodeError:
         raise RawError("%s: garbled header" % path) from None
-    names, points = _parse_header(header, path)
+    names, points = _parse_header(header, path, min_points)
     body = data[position + len(marker):]
 
     if marker == b"\nBinary:\n":

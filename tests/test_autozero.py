@@ -24,19 +24,43 @@ def stage1_phases():
     return synthetic.phase_times("fast", synthetic.AZ1, 245.0)
 
 
-def test_phases_run_from_the_closing_to_the_opening_edge():
+def test_phases_run_from_the_closing_edge_to_the_falling_clock():
     waves = quiet_record()
-    found = autozero.phases(waves["time"], waves["az1"], VDD)
+    found = autozero.phases(waves["time"], waves["az1"], waves["clk"], VDD)
     assert np.allclose(found, stage1_phases())
     assert len(found) == 12
     start, end = found[0]
-    assert start == pytest.approx(1.1 + 2.0) and end == pytest.approx(1.1 + 10.15 - 0.04)
+    assert start == pytest.approx(1.1 + 2.0) and end == pytest.approx(1.1 + 10.0)
+    found = autozero.phases(waves["time"], waves["az2"], waves["clk"], VDD)
+    start, end = found[0]
+    assert start == pytest.approx(1.1 + 2.5) and end == pytest.approx(1.1 + 10.0)
 
 
 def test_phase_that_never_closes_fully_is_refused():
     waves = quiet_record()
     with pytest.raises(MeasureError, match="0.9 vdd"):
-        autozero.phases(waves["time"], waves["az1"] * 0.85, VDD)
+        autozero.phases(waves["time"], waves["az1"] * 0.85, waves["clk"], VDD)
+
+
+def test_phase_without_a_falling_clock_is_refused():
+    waves = quiet_record()
+    with pytest.raises(MeasureError, match="falling clock"):
+        autozero.phases(waves["time"], waves["az1"], np.full_like(waves["time"], VDD), VDD)
+
+
+def test_injection_after_the_clock_edge_is_not_settling():
+    waves = quiet_record()
+    time = waves["time"]
+    phases = stage1_phases()
+    # a 20 mV kick between the clock edge and the opening of the short, every phase
+    kick = np.zeros_like(time)
+    for _, end in phases:
+        kick[(time > end + 0.02) & (time < end + 0.15)] = 0.02
+    waves["a1s"] = synthetic.az_node(time, phases, [TRIP + 0.3] * 13) + kick
+    settle, _ = autozero.loop_figures(time, waves, VDD)
+    start, end = phases[0]
+    expected = synthetic.TAU_NS * np.log(0.3 / 1e-3) / (end - start)
+    assert settle == pytest.approx(expected, rel=0.02)
 
 
 @pytest.mark.parametrize("tau, step", [(0.5, 0.3), (1.0, 0.3), (0.5, -0.8)])

@@ -38,13 +38,13 @@ def edges(bench):
 
 
 def phase_times(bench, timing, stop):
-    """Start and measured end (0.9 vdd) of every complete phase."""
+    """Start and measured end (the falling clock edge) of every complete phase."""
     period = stimulus.BENCHES[bench]["period_ns"]
     result = []
     for edge in edges(bench):
         start, fall = edge + timing[0], edge + period / 2 + timing[1]
         if fall + EDGE_NS < stop:
-            result.append((start, fall - 0.4 * EDGE_NS))
+            result.append((start, edge + period / 2))
     return result
 
 
@@ -125,6 +125,7 @@ def loop_waves(time, bench, clock, decisions, vdd, az1_holds=None, overshoots=No
     period = stimulus.BENCHES[bench]["period_ns"]
     stop = time[-1]
     waves = {
+        "clk": logic(time, [(e, 1) for e in clock] + [(e + period / 2, 0) for e in clock]),
         "lclk": logic(time, [(e + LCLK[0], 1) for e in clock] + [(e + LCLK[1], 0) for e in clock]),
         "az1": logic(time, [(e + AZ1[0], 1) for e in clock] + [(e + period / 2 + AZ1[1], 0) for e in clock]),
         "az2": logic(time, [(e + AZ2[0], 1) for e in clock] + [(e + period / 2 + AZ2[1], 0) for e in clock]),
