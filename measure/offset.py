@@ -62,6 +62,8 @@ def stair_offset(levels, decisions, lead_in=stimulus.STAIR_LEAD_IN):
 
 
 def offset_mv(time, out, edges, vdd, bench="offset"):
-    levels = stimulus.BENCHES[bench]["levels"]
+    judged = stimulus.BENCHES[bench]["judged"]
+    levels = np.array([stimulus.BENCHES[bench]["levels"][k - 1] for k in judged], dtype=float)
+    lead_in = stimulus.STAIR_LEAD_IN - (judged[0] - 1)
     decisions = stair_decisions(time, out, edges, vdd, bench)
-    return stair_offset(np.array(levels, dtype=float), decisions)
+    return stair_offset(levels, decisions, lead_in)

@@ -1,4 +1,4 @@
-"""Figures of one bench run: python3 -m measure.post fast|lowpower|ripple|offset|startup|noise"""
+"""Figures of one bench run: python3 -m measure.post BENCH, for the benches of measure.stimulus and noise"""
 
 import os
 import sys
@@ -14,6 +14,8 @@ VECTORS = {
     "fast": ("clk", "out", "idd") + LOOP_VECTORS,
     "lowpower": ("clk", "out", "idd") + LOOP_VECTORS,
     "ripple": ("clk", "out"),
+    "late_fast": ("clk", "out"),
+    "late_lowpower": ("clk", "out"),
     "offset": ("clk", "out"),
     "startup": ("clk", "out", "vdd"),
 }
@@ -55,7 +57,7 @@ def measure(bench, run_dir, vdd, vref):
         return {"cycles": decisions.startup_cycles(time, out, record["vdd"], edges, bench, vref)}
 
     figures = {"errors": decisions.count_errors(time, out, edges, bench, vref, vdd)}
-    if bench == "ripple":
+    if bench in ("ripple", "late_fast", "late_lowpower"):
         return figures
     if bench == "fast":
         figures["delay_ns"] = decisions.worst_delay(time, out, edges, bench, vref, vdd)

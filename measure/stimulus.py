@@ -1,7 +1,9 @@
 """Stimulus of the skiaz benches, shared with benches/make_decks.py.
 
 Levels are offsets in mV from vref, or FAR_LO and FAR_HI, which stand for
-an absolute end of the 0.3 to 1.4 V range.  Times are in ns.
+an absolute end of the 0.3 to 1.4 V range.  A pair (early, late) holds the
+early level from the usual change and moves to the late one late_ns before
+the next rising edge, while the input switch is closed.  Times are in ns.
 """
 
 FAR_LO = "far_lo"
@@ -16,6 +18,13 @@ DECISION_LEVELS = [
     5.0, -5.0,
     FAR_LO, 5.0, FAR_HI, -5.0,
     FAR_HI, 5.0, FAR_LO, -5.0,
+    5.0, -5.0,
+]
+
+# far end when the input switch closes, then the near level late in compare
+LATE_LEVELS = [
+    5.0, -5.0,
+    (FAR_LO, -5.0), (FAR_HI, 5.0), (FAR_LO, 5.0), (FAR_HI, -5.0),
     5.0, -5.0,
 ]
 
@@ -38,9 +47,19 @@ BENCHES = {
         "period_ns": 20.0, "stop_ns": 245.0, "levels": DECISION_LEVELS,
         "judged": list(range(3, 13)),
     },
+    "late_fast": {
+        "period_ns": 20.0, "stop_ns": 165.0, "levels": LATE_LEVELS, "late_ns": 8.0,
+        "judged": list(range(3, 9)),
+    },
+    "late_lowpower": {
+        "period_ns": 200.0, "stop_ns": 1605.0, "levels": LATE_LEVELS, "late_ns": 20.0,
+        "judged": list(range(3, 9)),
+    },
+    # the first decision follows the decks' far start, so like the two unjudged cycles of
+    # the decision benches it is a warm-up, and two lead-in levels are judged
     "offset": {
         "period_ns": 20.0, "stop_ns": 1364.0, "levels": STAIR_LEVELS,
-        "judged": list(range(1, 69)),
+        "judged": list(range(2, 69)),
     },
     "startup": {
         "period_ns": 20.0, "stop_ns": 285.0, "levels": STARTUP_LEVELS,
@@ -57,7 +76,13 @@ def far_hi(vref):
     return 0.3 if vref > 1.39 else 1.4
 
 
+def final_level(level):
+    """The level that the decision judges: the late one of a pair."""
+    return level[1] if isinstance(level, tuple) else level
+
+
 def level_volts(level, vref):
+    level = final_level(level)
     if level == FAR_LO:
         return far_lo(vref)
     if level == FAR_HI:
@@ -66,7 +91,7 @@ def level_volts(level, vref):
 
 
 def is_near(level):
-    return level not in (FAR_LO, FAR_HI)
+    return not isinstance(level, tuple) and level not in (FAR_LO, FAR_HI)
 
 
 def expected(level, vref):
@@ -85,3 +110,8 @@ def nominal_edges(bench):
 def level_change_ns(bench, j):
     """Start of the 1 ns ramp to level j (j >= 1)."""
     return FIRST_EDGE_NS + j * BENCHES[bench]["period_ns"] + LEVEL_DELAY_NS
+
+
+def late_change_ns(bench, j):
+    """Start of the 1 ns ramp to the late part of level j."""
+    return FIRST_EDGE_NS + (j + 1) * BENCHES[bench]["period_ns"] - BENCHES[bench]["late_ns"]

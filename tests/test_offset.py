@@ -57,3 +57,18 @@ def test_repeated_level_is_interpolated():
 def test_decisions_are_read_half_a_period_after_the_edge():
     # 9 ns output delay, so a read 2 ns after the edge would see the previous decision
     assert record_offset(threshold_mv=1.9, delays={k: 9.0 for k in range(1, 69)}) == 1.875
+
+
+def stair_with(first_two):
+    clean = [None] + [int(level > 1.9) for level in stimulus.STAIR_LEVELS]
+    clean[1], clean[2] = first_two
+    return clean
+
+
+def test_warm_up_decision_is_not_judged():
+    assert record_offset(decisions=stair_with((1, 0))) == 1.875
+
+
+def test_first_judged_lead_in_is_checked():
+    with pytest.raises(MeasureError, match="lead-in"):
+        record_offset(decisions=stair_with((0, 1)))
