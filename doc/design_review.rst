@@ -101,3 +101,66 @@ First review
        return of the far plate from the common recovery of the pin.
      - The fast bench prints the vref pin error when az1 opens
        (vref_error_mv) beside settle_ratio for a1s and a1r.
+
+Second review
+-------------
+
+Four cases were raised later by reading the plan. Each was run as the shortest
+simulation that would show it, or checked against what is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The stored trip point must hold while inp rests at a far end for most
+       of a compare phase and reaches its near level late. In low power at
+       ff, 85 °C, 1.62 V and vref 1.4 V, with inp at 0.3 V when ``in``
+       closed and 1.395 V from 20 ns before the edge, the decision read 1.
+       a1s sat at 0.06 V with y1s at vdd, and the open short leaked from y1s
+       into a1s, which rose 11 mV in 66 ns. The leak was the short's
+       pfet at L = 0.15 µm (about 60 nA at that corner), not the nfet, and
+       a copy with the plan's lvt nfet failed the same way.
+     - serious
+     - The shorts use nfet_01v8 and a pfet of L = 0.5 µm (under 1 pA at the
+       same bias). The benches state inp's setup time as the time before
+       the rising edge at which the late level arrives.
+     - late_fast (near level 8 ns before the edge) and late_lowpower (20 ns
+       before) in the sign-off configuration, rows late_step_fast and
+       late_step_lowpower at every corner. The ff, 85 °C, 1.62 V case runs
+       in benches/blocks/crossings.toml outside CI (0 errors after the fix,
+       2 before).
+   * - R2
+     - In low power a single az1 to az2 gap sized for fast mode stores too
+       little of stage 1's injection, since each stage has a quarter of the
+       current and its output pole is four times slower.
+     - serious
+     - The clock generator takes the buffered speed pin and selects a longer
+       az2 delay in low power (az2 opens about 4.8 ns after the falling
+       edge at tt against 1.5 ns in fast mode). speed changes just after a
+       rising edge, while that delay path is idle.
+     - Block benches clkgen and clkgen_lp at tt, ss_cold and ff_hot
+       (benches/blocks/logic.md); the low-power bench prints y2s and y2r at
+       the strobe. The share of the step stored is not measured yet.
+   * - R3
+     - With speed_req and a faster clock applied together, the decisions
+       after the change run at 50 MHz on one slice while valid stays high.
+     - serious
+     - Not built yet. The rule for skiaz_ctrl is that clk rises above
+       5 MHz only after the applied speed reads 1 and slows before
+       speed_req falls, and the applied speed is exported as status.
+     - The speed-change bench with skiaz_ctrl, listed in signoff/pending.
+   * - R4
+     - Supply current averaged over the whole sequence includes cycles in
+       which the signal half is saturated and draws almost nothing, which
+       reads about 0.1 mA low in fast mode.
+     - minor
+     - Both decision benches end with two whole cycles near vref (vref + 5
+       and vref - 5 mV), and idd is averaged over those two cycles alone.
+     - idd_fast and idd_lowpower rows at tt; pytest checks the average
+       window against a record with a known mean.
