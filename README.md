@@ -1,0 +1,88 @@
+# skiaz
+
+skiaz is the clocked comparator of the analog comparator peripheral of a SKY130 microcontroller. Once per clock it decides whether `inp` is above the threshold `vref` (0.3 to 1.4 V), at 50 MS/s in fast mode and at 5 MS/s in low-power mode, from a 1.62 to 1.98 V supply over -40 to 85 °C. Offset is removed by auto-zeroed, capacitor-coupled CMOS inverter stages. A matched reference half holds `vref` in both phases, so switch injection and supply steps reach the latch as common mode.
+
+This is a first cut in transistors. It decides correctly at the typical corner in both modes and at the fast corner, and misses most rows at the slow corner. The table of results below says which.
+
+## Block diagram
+
+```
+ inp ──[in]──┐                  ┌─[az1]─┐              ┌─[az2]─┐
+             fs ──||── a1s ─────┴─inv×4─┴─ y1s ──||── a2s ─┴─inv×4─┴── y2s ──┐
+ vref ─[ref]─┘   Cc1                           Cc2                          StrongARM ── SR latch ──┬── out
+                                                                              latch                  └── DFF ── q
+ vref ─[in]──┐                  ┌─[az1]─┐              ┌─[az2]─┐              │
+             fr ──||── a1r ─────┴─inv×4─┴─ y1r ──||── a2r ─┴─inv×4─┴── y2r ──┘
+ vref ─[ref]─┘
+
+ clk, speed ── clock generator ── in, ref, az1, az2, lclk, rclk and complements
+ speed ── slice enables (three of the four slices of every stage)
+```
+
+| Block | File | Contents |
+|---|---|---|
+| skiaz_slice | cells/skiaz_slice.spice | inverter slice with enable header and footer |
+| skiaz_tg | cells/skiaz_tg.spice | input or reference switch (nfet_01v8_lvt, pfet_01v8) with half-size dummies |
+| skiaz_stage | cells/skiaz_stage.spice | four slices and the auto-zero short with its dummies |
+| skiaz_half | cells/skiaz_half.spice | in and ref switches, Cc1 (6 × 50 fF), stage 1, Cc2 (4 × 50 fF), stage 2 |
+| skiaz_core | cells/skiaz_core.spice | signal and reference halves |
+| skiaz_clkgen | cells/skiaz_clkgen.spice | static CMOS phase generator, longer az1 to az2 gap in low power |
+| skiaz_latch | cells/skiaz_latch.spice | StrongARM latch, 8/0.25 µm nfet_01v8_lvt input pair |
+| skiaz_srlatch | cells/skiaz_srlatch.spice | NAND SR latch and output buffer |
+| skiaz_dff | cells/skiaz_dff.spice | output register on rclk |
+| skiaz | cells/skiaz.spice | top level, speed buffer and estimated wire loads |
+
+All circuits are hand-written SPICE on the SKY130 PDK (sky130_fd_pr__nfet_01v8, pfet_01v8, nfet_01v8_lvt and cap_mim_m3_1), with junction areas on every device and estimated wire loads as capacitors. Nothing is drawn yet.
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | |
+| clk | input | 50% duty, up to 50 MHz (fast) or 5 MHz (low power) | high for auto-zero, low for compare; inp is sampled as `in` opens, about 0.2 ns after the rising edge |
+| speed | input | logic | 1 selects fast mode (four slices a stage), 0 low power (one slice); changed just after a rising edge of clk |
+| inp | analog input | 0 to vdd, specified 0.3 to 1.4 V | signal |
+| vref | analog input | 0.3 to 1.4 V | threshold |
+| out | output | logic | 1 when inp was above vref at the last rising edge of clk |
+| q | output | logic | out registered on rclk (falling edge of clk plus about 0.2 ns) |
+
+inp must reach its final level, through the bench's 1 kOhm and 0.5 pF, at least 8 ns before the rising edge in fast mode and 20 ns before it in low-power mode, and be held for 2 ns after it. These are the conditions that the benches test (the late_fast and late_lowpower benches for the setup time); the datasheet's measured hold time is not made yet.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+On a fresh machine with ngspice, the SKY130 PDK under $PDK_ROOT, `signoff` and Python 3 with venv:
+
+    make          # fast bench at the typical corner, its figures and doc/fast_tt.png
+    make test     # pytest, then signoff run, then signoff/pending and the CPU time of every bench
+
+Both create a virtual environment in .venv with numpy, scipy, matplotlib and pytest from PyPI (requirements.txt). `.ci/run` checks that the tools are present and runs `make test`.
+
+`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make test` fails on SIGNOFF FAIL or ERROR.
+
+## Benches
+
+| Bench | Deck | Stimulus | Figures |
+|---|---|---|---|
+| fast | benches/fast.sp | fast mode, 50 MHz | errors, delay_ns, idd_ma, settle_ratio, overshoot_pct and unjudged strobe, vref and trip-distance figures |
+| lowpower | benches/lowpower.sp | low power, 5 MHz | errors, idd_ua, settle_ratio, overshoot_pct and the unjudged figures |
+| late_fast, late_lowpower | benches/late_*.sp | far level when `in` closes, near level 8 ns (fast) or 20 ns (low power) before the edge | errors |
+| offset | benches/offset.sp | fast mode, stair of 0.25 mV a cycle from vref - 8 mV to vref + 8 mV, 30 mismatch samples | offset_mv |
+| startup | benches/startup.sp | supply ramp from zero in 100 ns, inp alternating vref ± 5 mV | cycles |
+| noise | benches/noise.sp | .noise at the auto-zero point | noise_uv (an estimate) |
+| ripple | benches/ripple.sp | fast mode with 50 mV of 10 MHz on the supply | errors |
+
+The decision benches take two unjudged cycles, then the pairs (0.3 V, vref + 5 mV), (1.4 V, vref - 5 mV), (1.4 V, vref + 5 mV), (0.3 V, vref - 5 mV), then two cycles at vref + 5 mV and vref - 5 mV over which the supply current is averaged. An end of the range equal to vref is replaced by the other end. inp changes 2 ns after the rising edge of clk, through 1 kOhm with 0.5 pF at the pin, and vref comes through the same network. The clock comes through sky130_fd_sc_hd__clkbuf_4, the supply through 1 Ohm, and out and q each drive sky130_fd_sc_hd__inv_2 and 20 fF. benches/make_decks.py generates these decks from measure/stimulus.py, which the measurement code reads too. noise.sp is hand-written.
+
+The measurement code in measure/ reads the ngspice raw files and refuses a short, truncated or garbled record, a missing vector or a wrong number of clock edges. An auto-zero phase runs from the closing edge of its short to the falling clock edge that ends it. The noise figure adds the noise frozen on the stage 1 inputs when the shorts open (integrated from 1 kHz to 100 GHz and referred through the coupling ratio) to the chain's output noise in compare from 10 MHz to 10 GHz over its gain at 10 MHz, so it is an estimate and says so. Block benches (switch resistance, chain gain, clock phases and the latch) are in benches/blocks with their notes, and benches/blocks/crossings.toml runs the whole circuit at the crossings of the supply and temperature ranges outside CI.
+
+## CPU time
+
+CPU_TABLE
+
+## Open items
+
+Everything not met or not built is listed in signoff/pending, which CI prints. doc/design_review.rst holds the design review and the test or run for each finding, and doc/failures.md the design failures met so far.
