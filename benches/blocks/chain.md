@@ -8,8 +8,8 @@ Each half of skiaz_core is an input switch and a reference switch onto the far p
 |---|---|---|
 | slice inverter nfet / pfet | 4.5/0.18, 12/0.18 | about 62 uA at the trip point (tt, 1.8 V), and twice the gain of L = 0.15 |
 | slice header pfet / footer nfet | 12/0.15, 5/0.15 | little drop at the trip point |
-| in and ref switch, nfet_01v8_lvt / pfet_01v8 | 10/0.5, 10/0.15 | long-channel lvt for mid-rail inputs |
-| auto-zero short, nfet_01v8 / pfet_01v8 | 10/0.15, 4/0.15 | the trip point is near 0.8 V, where the nfet carries the short |
+| in and ref switch, nfet_01v8_lvt / pfet_01v8 | 3/0.15, 4/0.15 | a tenth of the channel charge of a 10/0.5 lvt device at the same W/L, because the opening edge's injection is amplified before the strobe |
+| auto-zero short, nfet_01v8 / pfet_01v8 | 10/0.15, 4/0.5 | the trip point is near 0.8 V, where the nfet carries the short; the long pfet keeps its off-state leakage from a railed output under 1 pA at ff, 85 °C |
 | dummies | half of the device they face | on f for the switches, on the stage input for the shorts |
 
 The short uses a standard-vt nfet because a stage input can be driven below ground during compare, where an lvt short would leak into the stored trip point. Wire loads of 3 to 8 fF are placed on f, a1, y1, a2 and y2, and the f and y1 values include an estimate of the MIM bottom plate.
@@ -26,10 +26,12 @@ All runs are on the schematic at vref = 0.9 V, from /work/main.
 
 `signoff sim benches/blocks/chain.toml tg_sweep --corner <corner>`
 
-| Corner | tg_rmax_ohm | tg_vworst (V) |
-|---|---|---|
-| tt | 1077 | 1.09 |
-| ss_cold | 22971 | 0.985 |
+| Switch | Corner | tg_rmax_ohm | tg_vworst (V) |
+|---|---|---|---|
+| 10/0.5 lvt, 10/0.15 pfet (first size) | tt | 1077 | 1.09 |
+| 10/0.5 lvt, 10/0.15 pfet (first size) | ss_cold | 22971 | 0.985 |
+| 3/0.15 lvt, 4/0.15 pfet (present) | tt | 2841 | 1.095 |
+| 3/0.15 lvt, 4/0.15 pfet (present) | ss_cold | 146490 | 0.94 |
 
 `signoff sim benches/blocks/chain.toml core --corner <corner>`
 
@@ -51,11 +53,11 @@ All runs are on the schematic at vref = 0.9 V, from /work/main.
 | a2r_drift_mv | 35.9 | 19.9 | not run | not run | not run | not run |
 | idd_ua | 950 | 250 | 35.7 | 9.4 | 3146 | 826 |
 
-The drift figures were added after the ss_cold and ff_hot runs, which used the same circuit and stimulus.
+The drift figures were added after the ss_cold and ff_hot runs, which used the same circuit and stimulus. All core.sp figures were made with the first switch size (10/0.5 µm lvt, 10/0.15 µm pfet) and the first short pfet (4/0.15 µm), and were not run again after those changes.
 
 ## Open items
 
-- The switches reach 23 kOhm at 0.985 V at ss_cold against 1.5 kOhm. Width alone would need about 15 times the area. A device-level sweep with the pfet well and the lvt nfet p-well tied to the signal gave about 4.3 kOhm at 5/5 um, so body switching is the next step. It is not built.
+- The switches reach 23 kOhm at 0.985 V at ss_cold against 1.5 kOhm at the first size, and 146 kOhm at 0.94 V at the present size. Width alone would need about 15 times the area. A device-level sweep with the pfet well and the lvt nfet p-well tied to the signal gave about 4.3 kOhm at 5/5 um, so body switching is the next step. It is not built.
 - The reference half's y2r sits 0.33 V below its trip point at the tt strobe in fast mode, because a2r has moved up by 36 mV after az2 opens. The source (short injection, the az1 to az2 gap or the vref pin) has not been isolated. At ff_hot y2r falls to 0.39 V, y2s clips at the bottom and chain_gain drops to 63.5.
 - Stage 2's input capacitance during compare is about 230 fF (from k2 = 0.46), so Cc2 is not twice it. The Miller part of the slice's gate-drain capacitance dominates.
 - At ss_cold the slices run in weak inversion (2.2 uA each), and in fast mode a1 and a2 are still 1.95 and 5.5 mV from their final values at 80% of the auto-zero phase.
