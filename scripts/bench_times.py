@@ -38,15 +38,22 @@ def collect(report_dir):
     return dict(seconds)
 
 
+def corner_of(label):
+    """Corner name of a run folder such as ss_cold_vref_0.9_sample_3."""
+    return label.split("_vref_")[0]
+
+
 def table(seconds):
-    lines = ["| bench | runs | CPU s total | CPU s mean | CPU s largest (run) |",
-             "|---|---|---|---|---|"]
+    corners = sorted({corner_of(label) for runs in seconds.values() for label in runs})
+    lines = ["| bench | runs | CPU s total | " + " | ".join("CPU s a run, %s" % c for c in corners) + " |",
+             "|---|---|---|" + "---|" * len(corners)]
     for bench in sorted(seconds):
         runs = seconds[bench]
-        largest = max(runs, key=runs.get)
-        total = sum(runs.values())
-        lines.append("| %s | %d | %.1f | %.1f | %.1f (%s) |" % (
-            bench, len(runs), total, total / len(runs), runs[largest], largest))
+        cells = []
+        for corner in corners:
+            values = [value for label, value in runs.items() if corner_of(label) == corner]
+            cells.append("%.1f to %.1f" % (min(values), max(values)) if values else "")
+        lines.append("| %s | %d | %.1f | %s |" % (bench, len(runs), sum(runs.values()), " | ".join(cells)))
     return "\n".join(lines)
 
 

@@ -16,16 +16,18 @@ def make_run(root, bench, label, cpu):
     return run
 
 
-def test_totals_and_largest_in_both_orders(tmp_path):
+def test_totals_and_ranges_per_corner_in_both_orders(tmp_path):
     make_run(tmp_path, "fast", "tt_vref_0.3", "4.0\n")
     make_run(tmp_path, "fast", "tt_vref_0.9", "12.5\n")
-    make_run(tmp_path, "offset", "tt_seed_1", "30.0\n")
-    make_run(tmp_path, "offset", "tt_seed_2", "20.0\n")
+    make_run(tmp_path, "fast", "ss_cold_vref_0.9", "7.0\n")
+    make_run(tmp_path, "offset", "ss_cold_vref_0.9_sample_1", "30.0\n")
+    make_run(tmp_path, "offset", "ss_cold_vref_0.9_sample_2", "20.0\n")
     seconds = bench_times.collect(tmp_path)
-    assert seconds["fast"] == {"tt_vref_0.3": 4.0, "tt_vref_0.9": 12.5}
+    assert seconds["fast"] == {"tt_vref_0.3": 4.0, "tt_vref_0.9": 12.5, "ss_cold_vref_0.9": 7.0}
     text = bench_times.table(seconds)
-    assert "| fast | 2 | 16.5 | 8.2 | 12.5 (tt_vref_0.9) |" in text
-    assert "| offset | 2 | 50.0 | 25.0 | 30.0 (tt_seed_1) |" in text
+    assert "| bench | runs | CPU s total | CPU s a run, ss_cold | CPU s a run, tt |" in text
+    assert "| fast | 3 | 23.5 | 7.0 to 7.0 | 4.0 to 12.5 |" in text
+    assert "| offset | 2 | 50.0 | 20.0 to 30.0 |  |" in text
 
 
 def test_missing_cpu_file_fails(tmp_path):
