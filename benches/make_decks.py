@@ -24,8 +24,7 @@ def level_text(level):
 
 PROBES = [
     ("clk", "v(clk)"), ("inp", "v(inp)"), ("vref", "v(vref)"),
-    ("inp_src", "v(inp_src)"), ("vref_src", "v(vref_src)"),
-    ("out", "v(out)"), ("q", "v(q)"), ("idd", "-i(vsup)"),
+    ("vref_src", "v(vref_src)"), ("out", "v(out)"), ("idd", "-i(vsup)"),
     ("az1", "v(xdut.az1)"), ("az2", "v(xdut.az2)"), ("lclk", "v(xdut.lclk)"),
     ("a1s", "v(xdut.xcore.xs.a1)"), ("y1s", "v(xdut.xcore.xs.y1)"),
     ("a2s", "v(xdut.xcore.xs.a2)"), ("y2s", "v(xdut.y2s)"),
@@ -124,7 +123,7 @@ shell python3 $ROOT/scripts/cpu_seconds.py
 
 FAST = "{vdd}"
 STEADY = "vsup supply 0 {vdd}"
-DECISION_PROBES = [probe for probe in PROBES if probe[0] in ("clk", "inp", "out", "q")]
+DECISION_PROBES = [probe for probe in PROBES if probe[0] in ("clk", "out")]
 
 BENCHES = {
     "fast": dict(title="skiaz decisions in fast mode, 50 MS/s", speed=FAST, supply=STEADY),
