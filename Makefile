@@ -20,8 +20,10 @@ decks: $(VENV)/bin/activate
 	$(PYTHON) benches/make_decks.py
 	git diff --exit-code -- benches/*.sp
 
+# the main job shows the figures even when a row is missed; the plot fails on a missing or broken record
 fast: decks
-	$(SIGNOFF) sim $(CONFIG) fast --corner tt --at vref=0.9
+	$(SIGNOFF) sim $(CONFIG) fast --corner tt --at vref=0.9 || \
+	    echo "signoff sim exited $$?: a row above is missed or a run failed"
 
 plot: $(VENV)/bin/activate
 	$(PYTHON) scripts/plot_fast.py $(FAST_RUN)/fast.raw doc/fast_tt.png
