@@ -50,7 +50,32 @@ inp must reach its final level, through the bench's 1 kOhm and 0.5 pF, at least 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn and no model exists yet), from one `signoff run signoff/skiaz.toml` at commit 3e9fa34, run by `.ci/run` in a clean clone. Rows with three vrefs give their figures at vref = 0.3 / 0.9 / 1.4 V. Met means met at every corner run.
+
+| Row | Limit | tt | ss_cold (ss, 1.62 V, -40 °C) | ff_hot (ff, 1.98 V, 85 °C) | Status |
+|---|---|---|---|---|---|
+| decide_typical: wrong decisions, fast mode, typical | 0 | 0 / 0 / 0 | | | met |
+| decide_fast: wrong decisions, fast mode | 0 | 0 / 0 / 0 | 3 / 5 / 3 | 0 / 0 / 0 | pending |
+| decide_lowpower: wrong decisions, low power | 0 | 0 / 0 / 0 | 3 / 4 / 7 | 0 / 0 / 0 | pending |
+| delay: clock edge to valid output (ns) | 2 | 1.10 / 1.09 / 0.67 | 20 / 20 / 20 (no toggle) | 0.57 / 0.54 / 0.51 | pending |
+| offset: \|mean\| + 3 sigma, 30 samples, vref 0.9 V (mV) | 3 | 0.45 | 28 of 30 samples refused | 0.53 | pending |
+| idd_fast (mA) | 1.4 | 1.051 / 1.050 / 1.050 | | | met |
+| idd_lowpower (uA) | 400 | 255.0 / 255.0 / 255.0 | | | met |
+| az_settle_fast: share of the phase | 0.8 | 0.51 / 0.63 / 0.56 | 0.98 / 0.98 / 0.98 | 0.42 / 0.45 / 0.46 | pending |
+| az_ringing_fast (%) | 2 | 36 / 49 / 100 | 81 / 100 / 73 | 16 / 24 / 16 | pending |
+| az_settle_lowpower: share of the phase | 0.8 | 0.05 / 0.07 / 0.07 | 0.48 / 0.66 / 0.50 | 0.05 / 0.05 / 0.05 | met |
+| az_ringing_lowpower (%) | 2 | 31 / 33 / 90 | 82 / 90 / 92 | 27 / 23 / 27 | pending |
+| startup: cycles after the ramp, vref 0.9 V | 2 | 1 | 10 | 0 | pending |
+| model_offset (mV) | 0.5 | not built | | | pending |
+| noise, stretch, estimate, vref 0.9 V (uV) | 300 | 524 | 564 | 552 | missed (stretch) |
+| ripple, stretch: wrong decisions | 0 | 2 / 2 / 4 | 2 / 4 / 4 | 2 / 1 / 2 | missed (stretch) |
+| late_step_fast (project row): wrong decisions | 0 | 0 / 0 / 0 | 3 / 3 / 2 | 0 / 0 / 0 | pending |
+| late_step_lowpower (project row): wrong decisions | 0 | 0 / 0 / 0 | 3 / 2 / 3 | 0 / 0 / 0 | pending |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations, flow_derate, flow_period | as locked | not built | | | pending |
+
+The offset figures at tt and ff_hot were computed here from the 30 values that the offset post script printed at each corner, because signoff gives the row no statistic while 28 ss_cold samples are refused. The ss_cold samples are refused because the highest stair level (vref + 8 mV) decides 0 there.
+
+The whole circuit works at tt in both modes and at ff_hot, and fails at ss_cold, where the slices sit near weak inversion with 1.62 V shared by their two devices at -40 °C. The supply current at ss_cold is about 0.08 mA in fast mode against 1.05 mA at tt, so the stages are far too slow for the compare phase. The auto-zero nodes swing past their end values when a short closes 15 to 120 mV from trip, which the ringing rows count, at every corner. Outside CI, the low-power late-step bench at ff, 85 °C, 1.62 V, vref 1.4 V gave 0 wrong decisions (`signoff sim benches/blocks/crossings.toml late_lowpower --corner ff_hot_low --at vref=1.4`, run on the circuit as committed). The plain low-power bench at that crossing and vref gave 0 wrong decisions before the short's pfet was lengthened, and no other crossing has been run.
 
 ## Use
 
@@ -81,8 +106,23 @@ The measurement code in measure/ reads the ngspice raw files and refuses a short
 
 ## CPU time
 
-CPU_TABLE
+CPU seconds of every ngspice run, written by the deck itself from /proc at the end of its .control block, in the same signoff run at commit 3e9fa34. signoff ran up to eight simulations at a time on eight cores. No run was timed alone.
+
+| Bench | Runs | CPU s in all | CPU s a run, tt | CPU s a run, ss_cold | CPU s a run, ff_hot |
+|---|---|---|---|---|---|
+| fast | 9 | 122 | 12.5 to 15.2 | 11.1 to 14.8 | 13.2 to 15.5 |
+| lowpower | 9 | 513 | 54.7 to 61.9 | 55.1 to 58.1 | 55.2 to 59.0 |
+| late_fast | 9 | 64 | 6.5 to 8.6 | 6.0 to 6.8 | 7.1 to 7.6 |
+| late_lowpower | 9 | 267 | 27.7 to 29.1 | 27.8 to 30.2 | 29.0 to 33.8 |
+| offset | 90 | 4839 | 52.1 to 67.3 | 47.2 to 62.8 | 43.1 to 59.3 |
+| startup | 3 | 29 | 9.3 | 8.5 | 10.6 |
+| ripple | 9 | 92 | 10.0 to 12.9 | 8.3 to 12.3 | 8.6 to 9.9 |
+| noise | 3 | 2 | 0.5 | 0.5 | 0.7 |
+
+One offset run at ss_cold cost 47 to 63 CPU s, and some offset runs cost more than 60 CPU s (up to 67 at tt), so the cost per cycle has to be cut before the corners are closed. The whole signoff run took 99 CPU minutes and 13.4 minutes on eight cores, which is about 50 minutes on two.
 
 ## Open items
 
-Everything not met or not built is listed in signoff/pending, which CI prints. doc/design_review.rst holds the design review and the test or run for each finding, and doc/failures.md the design failures met so far.
+Everything not met or not built is listed in signoff/pending, which CI prints. doc/design_review.rst holds the design review and the test or run for each finding, doc/failures.md the design failures met so far, and doc/attempts/ the recorded attempts at rows still missed.
+
+The decisions at tt have little margin against the input switch size. Opening the switches injects a common-mode step that the chain amplifies before the strobe, and the StrongARM's lvt input pair stops conducting when y2s and y2r fall below about 0.3 V. With switches of twice the present width one decision at tt, vref 0.9 V, was wrong (doc/attempts/ss_cold_decisions.md). The lowest latch input common mode at the strobe is printed by the fast and low-power benches as strobe_cm_min_v.
