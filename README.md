@@ -77,6 +77,10 @@ The offset figures at tt and ff_hot were computed here from the 30 values that t
 
 The whole circuit works at tt in both modes and at ff_hot, and fails at ss_cold, where the slices sit near weak inversion with 1.62 V shared by their two devices at -40 °C. The supply current at ss_cold is about 0.08 mA in fast mode against 1.05 mA at tt, so the stages are far too slow for the compare phase. The auto-zero nodes swing past their end values when a short closes 15 to 120 mV from trip, which the ringing rows count, at every corner. Outside CI, the low-power late-step bench at ff, 85 °C, 1.62 V, vref 1.4 V gave 0 wrong decisions (`signoff sim benches/blocks/crossings.toml late_lowpower --corner ff_hot_low --at vref=1.4`, run on the circuit as committed). The plain low-power bench at that crossing and vref gave 0 wrong decisions before the short's pfet was lengthened, and no other crossing has been run.
 
+![fast bench at tt, vref 0.9 V](doc/fast_tt.png)
+
+The plot shows the fast bench at tt with vref 0.9 V (inp and vref, the clock and the latch and auto-zero phases, the latch inputs and out). scripts/plot_fast.py draws it from that run's raw file when `make` runs.
+
 ## Use
 
 On a fresh machine with ngspice, the SKY130 PDK under $PDK_ROOT, `signoff` and Python 3 with venv:
