@@ -164,3 +164,86 @@ simulation that would show it, or checked against what is built.
        and vref - 5 mV), and idd is averaged over those two cycles alone.
      - idd_fast and idd_lowpower rows at tt; pytest checks the average
        window against a record with a known mean.
+
+Review of the first-cut changes
+-------------------------------
+
+The changes made while building the first cut (the clock generator's speed
+input and longer low-power gap, standard-vt shorts with a long pfet, smaller
+input switches, the late-step benches, and the auto-zero phase and stair
+definitions of the measurement) were reviewed against the specification and
+the plan alone. The review worked cases by hand and in its own ngspice deck of
+both halves with ideal clock ramps, no latch and no mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At ss_cold the 3/0.15 µm input switches (146 kOhm near 0.94 V)
+       leave fs 74 mV from vref when az1 opens after a 1.1 V step in fast
+       mode, and only 1.4 mV of a 5 mV input reaches the chain, which scales
+       every chain-referred offset term by 3.6. The first 10/0.5 µm size
+       reaches 39 kOhm there and fails too.
+     - serious
+     - Still open. The switches need gates or wells that hold their drive
+       near 1 V at ss_cold while on, with the opening injection handled
+       apart (C2).
+     - decide_fast, late_step_lowpower and offset at ss_cold (pending), the
+       tg_sweep block bench at ss_cold. A judged fs error at az1 opening is
+       not built.
+   * - C2
+     - The az1 to az2 gap stores 80 % of stage 1's injection at tt in fast
+       mode, 75 % in low power, and 48 to 56 % at ss_cold, against the 90 %
+       rule, because the slice current falls from 62 µA at tt to about 2 µA
+       at ss_cold. In the review's deck y2r fell from 0.70 to 0.32 V by the
+       strobe at ss_cold with ``in`` still closed.
+     - serious
+     - Still open. The slice current must hold up at the slow, cold, low
+       supply corner, or the az2 delay must track the stage's output pole.
+     - az_settle_fast now reads the gap (C3); the stage bench that kicks a1
+       after az1 opens and judges the stored share is not built (listed).
+   * - C3
+     - Ending each auto-zero phase at the falling clock edge cut off the
+       time in which az2 stays closed after az1 opens, so stage 2's
+       settle_ratio read 0.04 at tt where the plan's definition gives 0.89.
+     - serious
+     - Fixed. A phase ends at the last simulated point before its own
+       short's gate falls below 0.98 vdd.
+     - pytest: a kick after the clock edge that has not recovered when az2
+       opens must count, and a kick from the gate's own edge must not. The
+       fast bench at tt now reads 0.99 (pending).
+   * - C4
+     - The fast late-step bench starts its step 8 ns before the rising edge,
+       which at ss_cold is before ``in`` closes (clk↓ + 3.95 ns), so the
+       decision sees a settled input and the bench cannot show leakage
+       there. At tt the step starts 0.25 ns before ``in`` closes.
+     - serious
+     - Still open. A step timed from the closing of ``in`` cannot settle to
+       0.5 mV through the pin's 1 kOhm and 0.5 pF in the 6 to 7 ns left, so
+       fast mode needs a per-corner setup-time measurement instead. The
+       low-power bench holds the far level for 75 ns with ``in`` closed at
+       every corner.
+     - late_step_lowpower at every corner; the fast-mode setup-time sweep is
+       listed in signoff/pending.
+   * - C5
+     - In low power at ss_cold ``in`` closes 10.45 ns after the falling edge,
+       later than a 50 MHz half period, so a low-power selection at 50 MHz
+       could close ``in`` after the next sampling instant and overlap
+       ``ref``.
+     - minor
+     - Not built yet. skiaz_ctrl's rule that clk runs at 5 MHz or less
+       whenever the applied speed is 0 covers it.
+     - The speed-change bench with skiaz_ctrl at ss_cold, listed with
+       skiaz_ctrl in signoff/pending.
+
+The review found the long pfet of the shorts sound (20 pA for the nfet and
+1.6 pA for the pfet at ff, 85 °C), the damping of a kicked shorted loop
+within the plan at tt and ff_hot (5.6 % at stage 1 in its deck), the supply
+current averaging over the added near-threshold cycles sound, and the phase
+order of the clock generator as given.

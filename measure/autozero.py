@@ -18,17 +18,16 @@ STAGE_NODES = {
 CLOSE_NODES = {"az1": ("a1s", "a1r"), "az2": ("a2s", "a2r")}
 
 
-def phases(time, az, clk, vdd):
-    """Complete auto-zero phases, from the short's closing edge to the falling clock edge that ends it.
+def phases(time, az, vdd):
+    """Complete auto-zero phases, from the short's closing edge to the last point before it opens.
 
-    The phase ends at the clock edge rather than at the short's opening, because the
-    clock generator's switching and the short's own gate edge move the loop nodes by
-    several mV before the gate crosses 0.9 vdd, and that is injection, not settling.
+    The phase ends at the last point of the record before the short's gate falls below
+    0.98 vdd, so the end value is read before the gate's own edge injects; a point
+    interpolated inside that step would carry part of the injection.
     """
     rises = crossings(time, az, vdd / 2)
     halves = crossings(time, az, vdd / 2, rising=False)
-    opens = crossings(time, az, 0.9 * vdd, rising=False)
-    clock_falls = crossings(time, clk, vdd / 2, rising=False)
+    opens = crossings(time, az, 0.98 * vdd, rising=False)
     result = []
     for start in rises:
         later = halves[halves > start]
@@ -36,11 +35,11 @@ def phases(time, az, clk, vdd):
             continue
         ends = opens[(opens > start) & (opens <= later[0])]
         if not len(ends):
-            raise MeasureError("auto-zero phase at %.2f ns never reaches 0.9 vdd" % start)
-        falls = clock_falls[(clock_falls > start) & (clock_falls <= ends[-1])]
-        if not len(falls):
-            raise MeasureError("no falling clock edge inside the auto-zero phase at %.2f ns" % start)
-        result.append((start, falls[-1]))
+            raise MeasureError("auto-zero phase at %.2f ns never reaches 0.98 vdd" % start)
+        end = time[np.searchsorted(time, ends[-1]) - 1]
+        if end <= start:
+            raise MeasureError("auto-zero phase at %.2f ns has no point before it opens" % start)
+        result.append((start, end))
     return result
 
 
@@ -80,7 +79,7 @@ def loop_figures(time, record, vdd):
     """Largest settle_ratio and overshoot_pct over every phase and node, overshoot None if no phase qualifies."""
     ratios, overshoots = [], []
     for switch, nodes in STAGE_NODES.items():
-        for start, end in phases(time, record[switch], record["clk"], vdd):
+        for start, end in phases(time, record[switch], vdd):
             for node in nodes:
                 ratios.append(settle_ratio(time, record[node], start, end))
                 value = overshoot(time, record[node], start, end)
@@ -130,7 +129,7 @@ def vref_error_mv(time, record, vdd):
 def close_distance_mv(time, record, vdd, switch):
     """Largest distance of a stage input from its end-of-phase value as its short closes, first phase left out."""
     distances = []
-    for start, end in phases(time, record[switch], record["clk"], vdd)[1:]:
+    for start, end in phases(time, record[switch], vdd)[1:]:
         for node in CLOSE_NODES[switch]:
             values = np.interp([start, end], time, record[node])
             distances.append(abs(values[0] - values[1]))

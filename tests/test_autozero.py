@@ -24,43 +24,49 @@ def stage1_phases():
     return synthetic.phase_times("fast", synthetic.AZ1, 245.0)
 
 
-def test_phases_run_from_the_closing_edge_to_the_falling_clock():
+def test_phases_run_from_the_closing_to_the_opening_edge():
     waves = quiet_record()
-    found = autozero.phases(waves["time"], waves["az1"], waves["clk"], VDD)
-    assert np.allclose(found, stage1_phases())
+    found = autozero.phases(waves["time"], waves["az1"], VDD)
+    assert np.allclose(found, stage1_phases(), atol=STEP * 1.01)
     assert len(found) == 12
     start, end = found[0]
-    assert start == pytest.approx(1.1 + 2.0) and end == pytest.approx(1.1 + 10.0)
-    found = autozero.phases(waves["time"], waves["az2"], waves["clk"], VDD)
-    start, end = found[0]
-    assert start == pytest.approx(1.1 + 2.5) and end == pytest.approx(1.1 + 10.0)
+    assert start == pytest.approx(1.1 + 2.0) and end == pytest.approx(1.1 + 10.15 - 0.048, abs=STEP * 1.01)
+    start, end = autozero.phases(waves["time"], waves["az2"], VDD)[0]
+    assert start == pytest.approx(1.1 + 2.5) and end == pytest.approx(1.1 + 11.2 - 0.048, abs=STEP * 1.01)
 
 
 def test_phase_that_never_closes_fully_is_refused():
     waves = quiet_record()
-    with pytest.raises(MeasureError, match="0.9 vdd"):
-        autozero.phases(waves["time"], waves["az1"] * 0.85, waves["clk"], VDD)
+    with pytest.raises(MeasureError, match="0.98 vdd"):
+        autozero.phases(waves["time"], waves["az1"] * 0.95, VDD)
 
 
-def test_phase_without_a_falling_clock_is_refused():
+def test_movement_after_the_clock_edge_counts_until_the_short_opens():
     waves = quiet_record()
-    with pytest.raises(MeasureError, match="falling clock"):
-        autozero.phases(waves["time"], waves["az1"], np.full_like(waves["time"], VDD), VDD)
+    time = waves["time"]
+    phases = synthetic.phase_times("fast", synthetic.AZ2, 245.0)
+    # a2s is kicked by 5 mV 0.3 ns after the falling clock edge and has not recovered when az2 opens
+    kick = np.zeros_like(time)
+    for edge in synthetic.edges("fast"):
+        kick[(time > edge + 10.3) & (time < edge + 11.0)] = 0.005
+    waves["a2s"] = waves["a2s"] + kick
+    settle, _ = autozero.loop_figures(time, waves, VDD)
+    start, end = phases[0]
+    assert settle == pytest.approx((1.1 + 11.0 - start) / (end - start), abs=0.002)
 
 
-def test_injection_after_the_clock_edge_is_not_settling():
+def test_the_shorts_own_opening_edge_is_not_settling():
     waves = quiet_record()
     time = waves["time"]
     phases = stage1_phases()
-    # a 20 mV kick between the clock edge and the opening of the short, every phase
+    # 20 mV of injection from the gate's fall, after the last point above 0.98 vdd
     kick = np.zeros_like(time)
     for _, end in phases:
-        kick[(time > end + 0.02) & (time < end + 0.15)] = 0.02
+        kick[(time > end + 0.015) & (time < end + 0.2)] = 0.02
     waves["a1s"] = synthetic.az_node(time, phases, [TRIP + 0.3] * 13) + kick
     settle, _ = autozero.loop_figures(time, waves, VDD)
     start, end = phases[0]
-    expected = synthetic.TAU_NS * np.log(0.3 / 1e-3) / (end - start)
-    assert settle == pytest.approx(expected, rel=0.02)
+    assert settle == pytest.approx(synthetic.TAU_NS * np.log(0.3 / 1e-3) / (end - start), rel=0.02)
 
 
 @pytest.mark.parametrize("tau, step", [(0.5, 0.3), (1.0, 0.3), (0.5, -0.8)])

@@ -6,9 +6,9 @@ Each entry gives what was seen, in which run, its cause and the fix. Runs are sc
 
 The fast bench at tt (vref 0.9 V) gave errors = 5 and out stuck at 1, although y2s - y2r had the right sign by at least 234 mV just before each strobe. Opening the input switches injected about 30 mV into both far plates within 0.1 ns, because the switch nfet's channel left before its half-size dummy (gated by the complement) turned on. The chain amplified this common-mode step, the latch's kick added to it, and y2s and y2r fell to 0.05 and 0.25 V, where the lvt input pair of the StrongARM is off. The in and ref switches were reduced from a 10/0.5 µm lvt nfet and a 10/0.15 µm pfet to 3/0.15 and 4/0.15 µm, which keeps the same W/L and a tenth of the channel charge. The same run then gave errors = 0 at vref 0.3, 0.9 and 1.4 V. The switch resistance at ss_cold is worse for it (see the open items of the README).
 
-## Auto-zero settling read 0.9998 at tt
+## Auto-zero settling read 0.9998 at tt, and a fix that hid stage 2
 
-settle_ratio measured the phase up to the short's gate crossing 0.9 vdd. By then the clock generator's switching and the gate edge of the short had moved y1 by about 5 mV, so no node ever stayed within 1 mV of its end-of-phase value. The measurement now ends each auto-zero phase at the falling clock edge, before any opening edge, and a test plants a 20 mV kick between that edge and the opening to show it is not counted. The fast bench at tt then read 0.61, set by the first phase from the deck's far start.
+settle_ratio first ended each phase where the short's gate crossed 0.9 vdd. By then the gate's own falling edge had moved y1 by about 5 mV inside the last 0.1 ns step, so no node ever stayed within 1 mV of its end-of-phase value (0.9998 at tt). The phase was then ended at the falling clock edge, which gave 0.61 at tt. A review of that change showed that it also cut off the 1.2 ns (fast) to 4.8 ns (low power) in which az2 stays closed after az1 opens, where stage 2 stores stage 1's injection, and so hid the incomplete storage. The phase now ends at the last simulated point before the short's gate falls below 0.98 vdd, so the gap is inside stage 2's phase and the gate's own edge is not. Tests plant a kick after the clock edge that must count and a kick from the gate's own edge that must not. The fast bench at tt (vref 0.9 V) now reads 0.99, set by a2s and a2r still moving when az2 opens, and az_settle_fast is pending.
 
 ## First stair decision was 1 in 19 of 30 mismatch samples
 
