@@ -213,11 +213,11 @@ both halves with ideal clock ramps, no latch and no mismatch.
        time in which az2 stays closed after az1 opens, so stage 2's
        settle_ratio read 0.04 at tt where the plan's definition gives 0.89.
      - serious
-     - Fixed. A phase ends at the last simulated point before its own
-       short's gate falls below 0.98 vdd.
+     - Fixed. A phase ends at the last simulated point at which its own
+       short's gate is still within 0.5 % of vdd of its closed level.
      - pytest: a kick after the clock edge that has not recovered when az2
        opens must count, and a kick from the gate's own edge must not. The
-       fast bench at tt now reads 0.99 (pending).
+       fast and low-power settle rows now miss at tt (pending).
    * - C4
      - The fast late-step bench starts its step 8 ns before the rising edge,
        which at ss_cold is before ``in`` closes (clk↓ + 3.95 ns), so the

@@ -18,12 +18,16 @@ STAGE_NODES = {
 CLOSE_NODES = {"az1": ("a1s", "a1r"), "az2": ("a2s", "a2r")}
 
 
-def phases(time, az, vdd):
-    """Complete auto-zero phases, from the short's closing edge to the last point before it opens.
+GATE_BAND = 0.005
 
-    The phase ends at the last point of the record before the short's gate falls below
-    0.98 vdd, so the end value is read before the gate's own edge injects; a point
-    interpolated inside that step would carry part of the injection.
+
+def phases(time, az, vdd):
+    """Complete auto-zero phases, from the short's closing edge to the last point before it starts to open.
+
+    The gate's driver lifts the gate by a few tens of mV through its own input edge just
+    before pulling it down, and that already moves the loop nodes, so the phase ends at
+    the last point of the record at which the gate is still within 0.5 % of vdd of its
+    level in the phase.
     """
     rises = crossings(time, az, vdd / 2)
     halves = crossings(time, az, vdd / 2, rising=False)
@@ -36,10 +40,14 @@ def phases(time, az, vdd):
         ends = opens[(opens > start) & (opens <= later[0])]
         if not len(ends):
             raise MeasureError("auto-zero phase at %.2f ns never reaches 0.98 vdd" % start)
-        end = time[np.searchsorted(time, ends[-1]) - 1]
-        if end <= start:
+        inside = np.nonzero((time > start) & (time < ends[-1]))[0]
+        if not len(inside):
             raise MeasureError("auto-zero phase at %.2f ns has no point before it opens" % start)
-        result.append((start, end))
+        level = np.median(az[inside])
+        settled = inside[np.abs(az[inside] - level) <= GATE_BAND * vdd]
+        if not len(settled):
+            raise MeasureError("the gate of the auto-zero phase at %.2f ns never settles" % start)
+        result.append((start, time[settled[-1]]))
     return result
 
 

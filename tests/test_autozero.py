@@ -30,9 +30,19 @@ def test_phases_run_from_the_closing_to_the_opening_edge():
     assert np.allclose(found, stage1_phases(), atol=STEP * 1.01)
     assert len(found) == 12
     start, end = found[0]
-    assert start == pytest.approx(1.1 + 2.0) and end == pytest.approx(1.1 + 10.15 - 0.048, abs=STEP * 1.01)
+    assert start == pytest.approx(1.1 + 2.0) and end == pytest.approx(1.1 + 10.15 - 0.05, abs=STEP * 1.01)
     start, end = autozero.phases(waves["time"], waves["az2"], VDD)[0]
-    assert start == pytest.approx(1.1 + 2.5) and end == pytest.approx(1.1 + 11.2 - 0.048, abs=STEP * 1.01)
+    assert start == pytest.approx(1.1 + 2.5) and end == pytest.approx(1.1 + 11.2 - 0.05, abs=STEP * 1.01)
+
+
+def test_phase_ends_before_the_drivers_lift_of_the_gate():
+    waves = quiet_record()
+    time = waves["time"]
+    lifted = waves["az1"].copy()
+    first_fall = 1.1 + 10.15 - 0.05
+    lifted[(time > first_fall - 0.1) & (time < first_fall + 0.02)] += 0.025
+    start, end = autozero.phases(time, lifted, VDD)[0]
+    assert end == pytest.approx(first_fall - 0.1, abs=STEP * 1.01)
 
 
 def test_phase_that_never_closes_fully_is_refused():
@@ -59,10 +69,10 @@ def test_the_shorts_own_opening_edge_is_not_settling():
     waves = quiet_record()
     time = waves["time"]
     phases = stage1_phases()
-    # 20 mV of injection from the gate's fall, after the last point above 0.98 vdd
+    # 20 mV of injection from the gate's fall, after the last point of the settled gate
     kick = np.zeros_like(time)
     for _, end in phases:
-        kick[(time > end + 0.015) & (time < end + 0.2)] = 0.02
+        kick[(time > end + 0.005) & (time < end + 0.2)] = 0.02
     waves["a1s"] = synthetic.az_node(time, phases, [TRIP + 0.3] * 13) + kick
     settle, _ = autozero.loop_figures(time, waves, VDD)
     start, end = phases[0]

@@ -38,13 +38,13 @@ def edges(bench):
 
 
 def phase_times(bench, timing, stop):
-    """Start and measured end (0.98 vdd on the falling edge, to within one time step) of every complete phase."""
+    """Start and measured end (where the gate starts to fall, to within one time step) of every complete phase."""
     period = stimulus.BENCHES[bench]["period_ns"]
     result = []
     for edge in edges(bench):
         start, fall = edge + timing[0], edge + period / 2 + timing[1]
         if fall + EDGE_NS < stop:
-            result.append((start, fall - 0.48 * EDGE_NS))
+            result.append((start, fall - 0.5 * EDGE_NS))
     return result
 
 

@@ -106,7 +106,7 @@ Both create a virtual environment in .venv with numpy, scipy, matplotlib and pyt
 
 The decision benches take two unjudged cycles, then the pairs (0.3 V, vref + 5 mV), (1.4 V, vref - 5 mV), (1.4 V, vref + 5 mV), (0.3 V, vref - 5 mV), then two cycles at vref + 5 mV and vref - 5 mV over which the supply current is averaged. An end of the range equal to vref is replaced by the other end. inp changes 2 ns after the rising edge of clk, through 1 kOhm with 0.5 pF at the pin, and vref comes through the same network. The clock comes through sky130_fd_sc_hd__clkbuf_4, the supply through 1 Ohm, and out and q each drive sky130_fd_sc_hd__inv_2 and 20 fF. benches/make_decks.py generates these decks from measure/stimulus.py, which the measurement code reads too. noise.sp is hand-written.
 
-The measurement code in measure/ reads the ngspice raw files and refuses a short, truncated or garbled record, a missing vector or a wrong number of clock edges. An auto-zero phase runs from the closing edge of its short to the last simulated point before the short's gate falls below 0.98 vdd, so stage 2's phase includes the az1 to az2 gap. The noise figure adds the noise frozen on the stage 1 inputs when the shorts open (integrated from 1 kHz to 100 GHz and referred through the coupling ratio) to the chain's output noise in compare from 10 MHz to 10 GHz over its gain at 10 MHz, so it is an estimate and says so. Block benches (switch resistance, chain gain, clock phases and the latch) are in benches/blocks with their notes, and benches/blocks/crossings.toml runs the whole circuit at the crossings of the supply and temperature ranges outside CI.
+The measurement code in measure/ reads the ngspice raw files and refuses a short, truncated or garbled record, a missing vector or a wrong number of clock edges. An auto-zero phase runs from the closing edge of its short to the last simulated point at which the short's gate is still at its closed level (within 0.5 % of vdd), so stage 2's phase includes the az1 to az2 gap. The noise figure adds the noise frozen on the stage 1 inputs when the shorts open (integrated from 1 kHz to 100 GHz and referred through the coupling ratio) to the chain's output noise in compare from 10 MHz to 10 GHz over its gain at 10 MHz, so it is an estimate and says so. Block benches (switch resistance, chain gain, clock phases and the latch) are in benches/blocks with their notes, and benches/blocks/crossings.toml runs the whole circuit at the crossings of the supply and temperature ranges outside CI.
 
 ## CPU time
 

@@ -8,7 +8,7 @@ The fast bench at tt (vref 0.9 V) gave errors = 5 and out stuck at 1, although y
 
 ## Auto-zero settling read 0.9998 at tt, and a fix that hid stage 2
 
-settle_ratio first ended each phase where the short's gate crossed 0.9 vdd. By then the gate's own falling edge had moved y1 by about 5 mV inside the last 0.1 ns step, so no node ever stayed within 1 mV of its end-of-phase value (0.9998 at tt). The phase was then ended at the falling clock edge, which gave 0.61 at tt. A review of that change showed that it also cut off the 1.2 ns (fast) to 4.8 ns (low power) in which az2 stays closed after az1 opens, where stage 2 stores stage 1's injection, and so hid the incomplete storage. The phase now ends at the last simulated point before the short's gate falls below 0.98 vdd, so the gap is inside stage 2's phase and the gate's own edge is not. Tests plant a kick after the clock edge that must count and a kick from the gate's own edge that must not. The fast bench at tt (vref 0.9 V) now reads 0.99, set by a2s and a2r still moving when az2 opens, and az_settle_fast is pending.
+settle_ratio first ended each phase where the short's gate crossed 0.9 vdd. By then the gate's own falling edge had moved y1 by about 5 mV inside the last 0.1 ns step, so no node ever stayed within 1 mV of its end-of-phase value (0.9998 at tt). The phase was then ended at the falling clock edge, which gave 0.61 at tt. A review of that change showed that it also cut off the 1.2 ns (fast) to 4.8 ns (low power) in which az2 stays closed after az1 opens, where stage 2 stores stage 1's injection, and so hid the incomplete storage. Ending the phase at the last point before the gate falls below 0.98 vdd still read 0.9999 in low power, because the gate's driver lifts the gate by about 23 mV through its own input edge just before pulling it down, and that moved a1 by 0.8 mV. The phase now ends at the last simulated point at which the short's gate is within 0.5 % of vdd of its level in the phase, so the az1 to az2 gap is inside stage 2's phase and the gate's own edge is not. Tests plant a kick after the clock edge that must count, a kick from the gate's own edge that must not, and a lifted gate that must end the phase early. Read again from the same records, the fast bench at tt (vref 0.9 V) gives 0.93 and the low-power bench 0.96, set by stage 2 nodes still moving when az2 opens, so both settle rows are pending.
 
 ## First stair decision was 1 in 19 of 30 mismatch samples
 
