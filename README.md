@@ -50,7 +50,7 @@ inp must reach its final level, through the bench's 1 kOhm and 0.5 pF, at least 
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn and no model exists yet), from one `signoff run signoff/skiaz.toml` at commit 3e9fa34, run by `.ci/run` in a clean clone. Rows with three vrefs give their figures at vref = 0.3 / 0.9 / 1.4 V. Met means met at every corner run.
+Every figure below comes from the schematic (no layout is drawn and no model exists yet), from one `signoff run signoff/skiaz.toml` at commit 96121a8, run by `.ci/run` in a clean clone. Rows with three vrefs give their figures at vref = 0.3 / 0.9 / 1.4 V. Met means met at every corner run.
 
 | Row | Limit | tt | ss_cold (ss, 1.62 V, -40 °C) | ff_hot (ff, 1.98 V, 85 °C) | Status |
 |---|---|---|---|---|---|
@@ -61,10 +61,10 @@ Every figure below comes from the schematic (no layout is drawn and no model exi
 | offset: \|mean\| + 3 sigma, 30 samples, vref 0.9 V (mV) | 3 | 0.45 | 28 of 30 samples refused | 0.53 | pending |
 | idd_fast (mA) | 1.4 | 1.051 / 1.050 / 1.050 | | | met |
 | idd_lowpower (uA) | 400 | 255.0 / 255.0 / 255.0 | | | met |
-| az_settle_fast: share of the phase | 0.8 | 0.51 / 0.63 / 0.56 | 0.98 / 0.98 / 0.98 | 0.42 / 0.45 / 0.46 | pending |
-| az_ringing_fast (%) | 2 | 36 / 49 / 100 | 81 / 100 / 73 | 16 / 24 / 16 | pending |
-| az_settle_lowpower: share of the phase | 0.8 | 0.05 / 0.07 / 0.07 | 0.48 / 0.66 / 0.50 | 0.05 / 0.05 / 0.05 | met |
-| az_ringing_lowpower (%) | 2 | 31 / 33 / 90 | 82 / 90 / 92 | 27 / 23 / 27 | pending |
+| az_settle_fast: share of the phase | 0.8 | 0.92 / 0.93 / 0.93 | 0.98 / 0.98 / 0.98 | 0.96 / 0.96 / 0.96 | pending |
+| az_ringing_fast (%) | 2 | 37 / 50 / 99 | 81 / 87 / 73 | 16 / 23 / 16 | pending |
+| az_settle_lowpower: share of the phase | 0.8 | 0.96 / 0.96 / 0.96 | 0.96 / 0.97 / 0.96 | 0.98 / 0.98 / 0.98 | pending |
+| az_ringing_lowpower (%) | 2 | 31 / 33 / 90 | 82 / 90 / 92 | 27 / 27 / 27 | pending |
 | startup: cycles after the ramp, vref 0.9 V | 2 | 1 | 10 | 0 | pending |
 | model_offset (mV) | 0.5 | not built | | | pending |
 | noise, stretch, estimate, vref 0.9 V (uV) | 300 | 524 | 564 | 552 | missed (stretch) |
@@ -75,7 +75,7 @@ Every figure below comes from the schematic (no layout is drawn and no model exi
 
 The offset figures at tt and ff_hot were computed here from the 30 values that the offset post script printed at each corner, because signoff gives the row no statistic while 28 ss_cold samples are refused. The ss_cold samples are refused because the highest stair level (vref + 8 mV) decides 0 there.
 
-The whole circuit works at tt in both modes and at ff_hot, and fails at ss_cold, where the slices sit near weak inversion with 1.62 V shared by their two devices at -40 °C. The supply current at ss_cold is about 0.08 mA in fast mode against 1.05 mA at tt, so the stages are far too slow for the compare phase. The auto-zero nodes swing past their end values when a short closes 15 to 120 mV from trip, which the ringing rows count, at every corner. Outside CI, the low-power late-step bench at ff, 85 °C, 1.62 V, vref 1.4 V gave 0 wrong decisions (`signoff sim benches/blocks/crossings.toml late_lowpower --corner ff_hot_low --at vref=1.4`, run on the circuit as committed). The plain low-power bench at that crossing and vref gave 0 wrong decisions before the short's pfet was lengthened, and no other crossing has been run.
+The whole circuit works at tt in both modes and at ff_hot, and fails at ss_cold, where the slices sit near weak inversion with 1.62 V shared by their two devices at -40 °C. The supply current at ss_cold is about 0.08 mA in fast mode against 1.05 mA at tt, so the stages are far too slow for the compare phase. The auto-zero nodes swing past their end values when a short closes 15 to 120 mV from trip, which the ringing rows count, and stage 2's nodes still move when az2 opens because the az1 to az2 gap stores too little of stage 1's injection, which the settle rows count, at every corner. Outside CI, the low-power late-step bench at ff, 85 °C, 1.62 V, vref 1.4 V gave 0 wrong decisions (`signoff sim benches/blocks/crossings.toml late_lowpower --corner ff_hot_low --at vref=1.4`, run on the circuit as committed). The plain low-power bench at that crossing and vref gave 0 wrong decisions before the short's pfet was lengthened, and no other crossing has been run.
 
 ![fast bench at tt, vref 0.9 V](doc/fast_tt.png)
 
@@ -110,20 +110,20 @@ The measurement code in measure/ reads the ngspice raw files and refuses a short
 
 ## CPU time
 
-CPU seconds of every ngspice run, written by the deck itself from /proc at the end of its .control block, in the same signoff run at commit 3e9fa34. signoff ran up to eight simulations at a time on eight cores. No run was timed alone.
+CPU seconds of every ngspice run, written by the deck itself from /proc at the end of its .control block, in the same signoff run at commit 96121a8. signoff ran up to eight simulations at a time on eight cores. No run was timed alone.
 
 | Bench | Runs | CPU s in all | CPU s a run, tt | CPU s a run, ss_cold | CPU s a run, ff_hot |
 |---|---|---|---|---|---|
-| fast | 9 | 122 | 12.5 to 15.2 | 11.1 to 14.8 | 13.2 to 15.5 |
-| lowpower | 9 | 513 | 54.7 to 61.9 | 55.1 to 58.1 | 55.2 to 59.0 |
-| late_fast | 9 | 64 | 6.5 to 8.6 | 6.0 to 6.8 | 7.1 to 7.6 |
-| late_lowpower | 9 | 267 | 27.7 to 29.1 | 27.8 to 30.2 | 29.0 to 33.8 |
-| offset | 90 | 4839 | 52.1 to 67.3 | 47.2 to 62.8 | 43.1 to 59.3 |
-| startup | 3 | 29 | 9.3 | 8.5 | 10.6 |
-| ripple | 9 | 92 | 10.0 to 12.9 | 8.3 to 12.3 | 8.6 to 9.9 |
-| noise | 3 | 2 | 0.5 | 0.5 | 0.7 |
+| fast | 9 | 92 | 9.2 to 12.0 | 9.9 to 10.7 | 10.0 to 10.5 |
+| lowpower | 9 | 478 | 47.2 to 57.1 | 47.9 to 57.5 | 52.0 to 56.7 |
+| late_fast | 9 | 79 | 8.6 to 9.7 | 8.6 to 9.2 | 7.9 to 8.3 |
+| late_lowpower | 9 | 354 | 38.0 to 43.2 | 38.8 to 42.0 | 34.8 to 38.1 |
+| offset | 90 | 4928 | 44.8 to 68.8 | 47.4 to 67.8 | 46.0 to 68.8 |
+| startup | 3 | 36 | 11.0 | 11.9 | 12.8 |
+| ripple | 9 | 101 | 10.7 to 11.7 | 11.7 to 12.3 | 9.7 to 12.0 |
+| noise | 3 | 2 | 0.7 | 0.7 | 0.7 |
 
-One offset run at ss_cold cost 47 to 63 CPU s, and some offset runs cost more than 60 CPU s (up to 67 at tt), so the cost per cycle has to be cut before the corners are closed. The whole signoff run took 99 CPU minutes and 13.4 minutes on eight cores, which is about 50 minutes on two.
+One offset run at ss_cold cost 47 to 68 CPU s, and some offset runs at every corner cost more than 60 CPU s, so the cost per cycle has to be cut before the corners are closed. The whole signoff run took 102 CPU minutes and 13.6 minutes on eight cores, which is about 50 minutes on two.
 
 ## Open items
 
