@@ -2,7 +2,7 @@
 
 skiaz is the clocked comparator of the analog comparator peripheral of a SKY130 microcontroller. Once per clock it decides whether `inp` is above the threshold `vref` (0.3 to 1.4 V), at 50 MS/s in fast mode and at 5 MS/s in low-power mode, from a 1.62 to 1.98 V supply over -40 to 85 °C. Offset is removed by auto-zeroed, capacitor-coupled CMOS inverter stages. A matched reference half holds `vref` in both phases, so switch injection and supply steps reach the latch as common mode.
 
-This is a first cut in transistors. It decides correctly at the typical corner in both modes and at the fast corner, and misses most rows at the slow corner. The table of results below says which.
+This is a first cut in transistors. It decides correctly at the typical corner in both modes and at the fast corner, misses most rows at the slow corner, and misses the auto-zero settling and ringing rows at every corner. The table of results below says which.
 
 ## Block diagram
 
