@@ -14,6 +14,7 @@ sys.path.insert(0, str(BENCH_DIR.parent))
 
 from measure import stimulus  # noqa: E402
 
+
 def level_text(level):
     """A level as a deck expression of vref and the far ends."""
     if level == stimulus.FAR_LO:
@@ -21,6 +22,7 @@ def level_text(level):
     if level == stimulus.FAR_HI:
         return "{far_hi}"
     return "{vref%+.5f}" % (level * 1e-3)
+
 
 PROBES = [
     ("clk", "v(clk)"), ("inp", "v(inp)"), ("vref", "v(vref)"),
@@ -37,6 +39,7 @@ FAR_START = [
     "v(xdut.xcore.xs.a1)=0", "v(xdut.xcore.xr.a1)=0",
     "v(xdut.xcore.xs.a2)=0", "v(xdut.xcore.xr.a2)=0",
 ]
+
 
 def pwl(bench):
     levels = stimulus.BENCHES[bench]["levels"]
@@ -59,6 +62,7 @@ def pwl(bench):
     lines += ["+ %s" % point for point in points]
     lines.append("+ )")
     return "\n".join(lines)
+
 
 def deck(name, title, speed, supply, probes=PROBES, startup=False):
     settings = stimulus.BENCHES[name]
@@ -121,9 +125,11 @@ shell python3 $ROOT/scripts/cpu_seconds.py
 .end
 """
 
+
 FAST = "{vdd}"
 STEADY = "vsup supply 0 {vdd}"
 DECISION_PROBES = [probe for probe in PROBES if probe[0] in ("clk", "out")]
+
 
 BENCHES = {
     "fast": dict(title="skiaz decisions in fast mode, 50 MS/s", speed=FAST, supply=STEADY),
@@ -145,9 +151,11 @@ BENCHES = {
         supply="vsup supply 0 pwl(0 0 100n {vdd})", probes=DECISION_PROBES, startup=True),
 }
 
+
 def main():
     for name, settings in BENCHES.items():
         (BENCH_DIR / f"{name}.sp").write_text(deck(name, **settings))
+
 
 if __name__ == "__main__":
     main()

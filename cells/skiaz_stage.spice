@@ -9,7 +9,7 @@ x2 a y en enb vdd vss skiaz_slice
 x3 a y en enb vdd vss skiaz_slice
 
 * auto-zero short
-* standard-vt nfet because a can sit below ground during compare, where an lvt short would leak
+* standard-vt nfet keeps the off-state leakage low while a is driven far from its trip point in compare
 * the trip point sits near 0.8 V, so the nfet carries the short and is sized for gm*r under 2
 xsn a az y vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * long pfet: at l = 0.15 it leaks about 60 nA from a railed output into the stored input

@@ -3,7 +3,7 @@
 Levels are offsets in mV from vref, or FAR_LO and FAR_HI, which stand for
 an absolute end of the 0.3 to 1.4 V range.  A pair (early, late) holds the
 early level from the usual change and moves to the late one late_ns before
-the next rising edge, while the input switch is closed.  Times are in ns.
+the next rising edge.  Times are in ns.
 """
 
 FAR_LO = "far_lo"
