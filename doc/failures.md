@@ -16,7 +16,7 @@ The offset bench at tt refused 19 of 30 samples because the first lead-in decisi
 
 ## Stored trip point leaks while inp rests at the far end in low power
 
-The late-step low-power bench at ff, 85 °C, 1.62 V, vref 1.4 V gave 2 wrong decisions: inp at 0.3 V when the input switch closed and vref - 5 mV 20 ns before the rising edge read 1. With a1s at 0.06 V and y1s at vdd, the open auto-zero short (nfet_01v8 10/0.15 µm and pfet 4/0.15 µm) leaks from y1s into a1s with 1.56 V across it, and a1s rose 11 mV in 66 ns, far more than the 3 mV of the 5 mV overdrive at a1s. A copy with the plan's lvt nfet in the short failed the same way. Not fixed yet; the late_step rows stay in signoff/pending.
+The late-step low-power bench at ff, 85 °C, 1.62 V, vref 1.4 V gave 2 wrong decisions: inp at 0.3 V when the input switch closed and vref - 5 mV 20 ns before the rising edge read 1. With a1s at 0.06 V and y1s at vdd, the open auto-zero short (nfet_01v8 10/0.15 µm and pfet 4/0.15 µm) leaks from y1s into a1s with 1.56 V across it, and a1s rose 11 mV in 66 ns, far more than the 3 mV of the 5 mV overdrive at a1s. A copy with the plan's lvt nfet in the short failed the same way. The leak was the short's pfet at L = 0.15 µm, about 60 nA at that corner, not the nfet. The short's pfet and its dummy are now L = 0.5 µm, which leaks under 1 pA at the same bias, and the same bench gave 0 wrong decisions (`signoff sim benches/blocks/crossings.toml late_lowpower --corner ff_hot_low --at vref=1.4`, schematic). The late_step rows still fail at ss_cold, where the slow chain fails as in the plain decision benches, and stay in signoff/pending.
 
 ## Block-level notes
 

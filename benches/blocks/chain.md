@@ -12,7 +12,7 @@ Each half of skiaz_core is an input switch and a reference switch onto the far p
 | auto-zero short, nfet_01v8 / pfet_01v8 | 10/0.15, 4/0.5 | the trip point is near 0.8 V, where the nfet carries the short; the long pfet keeps its off-state leakage from a railed output under 1 pA at ff, 85 °C |
 | dummies | half of the device they face | on f for the switches, on the stage input for the shorts |
 
-The short uses a standard-vt nfet because a stage input can be driven below ground during compare, where an lvt short would leak into the stored trip point. Wire loads of 3 to 8 fF are placed on f, a1, y1, a2 and y2, and the f and y1 values include an estimate of the MIM bottom plate.
+The short uses a standard-vt nfet to keep its off-state leakage low while a stage input is driven far from its trip point during compare. In the low-power late-step run at ff, 85 °C, 1.62 V the leak into the stored trip point came from the short's pfet at L = 0.15 µm, so that pfet is now L = 0.5 µm; the nfet's choice was not isolated by a run of its own. Wire loads of 3 to 8 fF are placed on f, a1, y1, a2 and y2, and the f and y1 values include an estimate of the MIM bottom plate.
 
 ## Benches
 
