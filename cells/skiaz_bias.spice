@@ -1,11 +1,12 @@
 * skiaz_bias: gate bias of the slices' current limits
 .subckt skiaz_bias vb vdd vss
 
-* a long nfet with its gate at vdd sets about 13 uA at tt, so the reference needs no start-up circuit
-xref vb vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdiode vb vb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* four long nfet fingers with their gate at vdd set about 50 uA at tt, so the reference needs no start-up
+* circuit; the current keeps the diode's conductance high, so vb recovers with a time constant of
+* about 1 ns at tt when the slices' switching kicks it
+xref vb vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.68 nf=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdiode vb vb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=4 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
-* decouples vb from the 16 limit drains; too small for the extracted core, where the shorts'
-* closing still kicks vb by about 75 mV
-xdecap vdd vb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* decouples vb from the 16 limit gates' drains
+xdecap vdd vb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends skiaz_bias

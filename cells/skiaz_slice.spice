@@ -5,12 +5,12 @@
 xhd vh enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xft vn en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* current limit, 14 times skiaz_bias: about 65 uA at tt and ff, in triode at ss_cold where the
-* inverter alone sets about 10 uA; minimum length keeps the 16 gates on vb quick to charge at start-up
+* current limit, 14 times one finger of skiaz_bias's diode: about 65 uA at tt and ff, in triode
+* at ss_cold where the inverter alone sets about 10 uA; minimum length keeps the 16 gates on vb
+* quick to charge at start-up
 xlim vp vb vh vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* minimum length and twice the first width, for gm at ss_cold where both devices sit near
-* threshold at 1.62 V
+* minimum length and wide, for gm at ss_cold where both devices sit near threshold at 1.62 V
 xmp y a vp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmn y a vn vss sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
 

@@ -484,7 +484,7 @@ output equalizers and an lvt short) was reviewed with the review's own decks.
        starved cycles.
      - minor
      - The limit devices are at minimum length and the reference current
-       is about 13 µA, so vb settles within the ramp.
+       is about 13 µA (now about 50 µA), so vb settles within the ramp.
      - startup row: 1 cycle at ss_cold, 0 at tt and ff_hot.
    * - IR10
      - G of about 21 at the ss_cold strobe puts the latch term near

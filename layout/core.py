@@ -37,8 +37,9 @@ TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.4
 ROW_MARGIN = 1.2
 
-# every half's input and output track has the same kind of neighbour on both sides
-TRACKS = ["en", "a_s", "vss", "a_r", "enb", "vb", "az", "azb", "vdd", "y_s", "eq", "y_r", "vss_top"]
+# every half's input and output track has the same kind of neighbour on both sides; vb has only
+# the static en beside it, because a swinging neighbour kicks all sixteen current limits at once
+TRACKS = ["vb", "en", "a_s", "vss", "a_r", "enb", "az", "azb", "vdd", "y_s", "eq", "y_r", "vss_top"]
 
 # capacitor units
 UNIT = 5.0
@@ -136,6 +137,17 @@ def poly_contact(block, x, y, pad_width=0.29, pad_height=0.29):
     return (x - pad_width / 2, y - pad_height / 2, x + pad_width / 2, y + pad_height / 2)
 
 
+def contact_column(block, x, w):
+    """licon, li and mcon up a source/drain region of height w; returns the mcon column's span."""
+    lo, hi = block.column(LICON, 0.34, x, 0.06, w - 0.06)
+    li_lo, li_hi = lo - 0.08, hi + 0.08
+    if li_hi - li_lo < 0.34:
+        middle = (li_lo + li_hi) / 2
+        li_lo, li_hi = middle - 0.17, middle + 0.17
+    block.box(LI, x - 0.085, li_lo, x + 0.085, li_hi)
+    return block.column(MCON, 0.36, x, lo, hi)
+
+
 def mos(layout, name, kind, w, l, nets, sides, gate="top", head="right"):
     """Gates between source/drain regions of the given nets, each net on its own m1 bar.
 
@@ -167,13 +179,7 @@ def mos(layout, name, kind, w, l, nets, sides, gate="top", head="right"):
 
     # source and drain strips
     for x, net in zip(centers, nets):
-        lo, hi = block.column(LICON, 0.34, x, 0.06, w - 0.06)
-        li_lo, li_hi = lo - 0.08, hi + 0.08
-        if li_hi - li_lo < 0.34:
-            middle = (li_lo + li_hi) / 2
-            li_lo, li_hi = middle - 0.17, middle + 0.17
-        block.box(LI, x - 0.085, li_lo, x + 0.085, li_hi)
-        m_lo, m_hi = block.column(MCON, 0.36, x, lo, hi)
+        m_lo, m_hi = contact_column(block, x, w)
         side = sides[net]
         bottom = -0.85 if side in ("bottom", "both") else m_lo - 0.06
         top = w + 0.85 if side in ("top", "both") else m_hi + 0.06
@@ -575,13 +581,7 @@ def strip(layout, name, kind, w, nets, gates, sides, contacts, channel, gate_sid
     for x, net, side in zip(centers, nets, sides):
         if not side:
             continue
-        lo, hi = block.column(LICON, 0.34, x, 0.06, w - 0.06)
-        li_lo, li_hi = lo - 0.08, hi + 0.08
-        if li_hi - li_lo < 0.34:
-            middle = (li_lo + li_hi) / 2
-            li_lo, li_hi = middle - 0.17, middle + 0.17
-        block.box(LI, x - 0.085, li_lo, x + 0.085, li_hi)
-        m_lo, m_hi = block.column(MCON, 0.36, x, lo, hi)
+        m_lo, m_hi = contact_column(block, x, w)
         ways = directions(side, rail)
         y0 = (rail if side == "rail" else -0.85) if "down" in ways else m_lo - 0.06
         y1 = (rail if side == "rail" else w + 0.85) if "up" in ways else m_hi + 0.06
@@ -937,7 +937,8 @@ class BiasParts:
     def __init__(self, layout):
         self.n = Block(layout, "bias_n")
         row = Row(self.n)
-        ref = row.add("ref", strip(layout, "bias_ref", "n", 0.42, ["vss", "vb"], ["vdd"], ["rail", "up"],
+        ref = row.add("ref", strip(layout, "bias_ref", "n", 0.42, ["vss", "vb"] * 2 + ["vss"], ["vdd"] * 4,
+                                   ["rail", "up"] * 2 + ["rail"],
                                    {"vdd": "right"}, "up", l=4.0, rail=VSS_Y))
         row.commit()
         self.n_stubs = [(ref, "vb"), (ref, "g_vdd")]
@@ -946,10 +947,11 @@ class BiasParts:
 
         self.p = Block(layout, "bias_p")
         row = Row(self.p)
-        diode = row.add("diode", strip(layout, "bias_diode", "p", 0.84, ["vdd", "vb"], ["vb"],
-                                       ["rail", "down"], {"vb": "right"}, "down", rail=SWITCH_RAIL_Y))
-        decap = row.add("decap", strip(layout, "bias_decap", "p", 2.0, ["vdd", "vdd"], ["vb"],
-                                       ["rail", "rail"], {"vb": "right"}, "down", l=1.0,
+        diode = row.add("diode", strip(layout, "bias_diode", "p", 0.84, ["vdd", "vb"] * 2 + ["vdd"], ["vb"] * 4,
+                                       ["rail", "down"] * 2 + ["rail"], {"vb": "right"}, "down",
+                                       rail=SWITCH_RAIL_Y))
+        decap = row.add("decap", strip(layout, "bias_decap", "p", 2.0, ["vdd"] * 5, ["vb"] * 4,
+                                       ["rail"] * 5, {"vb": "right"}, "down", l=2.0,
                                        rail=SWITCH_RAIL_Y))
         drop = row.add("drop", gap_item(layout, "bias_drop", 0.26), gap=0.5)
         row.commit()

@@ -15,7 +15,7 @@ def record_offset(**options):
     return offset.offset_mv(time, waves["out"], edges, VDD)
 
 
-@pytest.mark.parametrize("threshold, edge", [(-2.1, -2.125), (1.9, 1.875)])
+@pytest.mark.parametrize("threshold, edge", [(-2.1, -2.125), (1.9, 1.875), (5.3, 5.5), (-6.8, -6.5)])
 def test_clean_stair_gives_the_edge_exactly(threshold, edge):
     assert record_offset(threshold_mv=threshold) == edge
 
@@ -56,7 +56,7 @@ def test_repeated_level_is_interpolated():
 
 def test_decisions_are_read_half_a_period_after_the_edge():
     # 9 ns output delay, so a read 2 ns after the edge would see the previous decision
-    assert record_offset(threshold_mv=1.9, delays={k: 9.0 for k in range(1, 69)}) == 1.875
+    assert record_offset(threshold_mv=1.9, delays={k: 9.0 for k in range(1, len(LEVELS) + 1)}) == 1.875
 
 
 def stair_with(first_two):

@@ -26,7 +26,7 @@ Every inverter slice carries a self-shorted inverter on its own output and a wea
 | skiaz_tg | cells/skiaz_tg.spice | two-step bootstrapped switch with half-size dummies; width 1 µm for in, 3 µm for ref |
 | skiaz_stage | cells/skiaz_stage.spice | four slices and the auto-zero short (nfet_01v8 20/0.15 µm, pfet 4/0.5 µm) with its dummies |
 | skiaz_half | cells/skiaz_half.spice | in and ref switches, Cc1 (6 × 50 fF), stage 1, Cc2 (4 × 50 fF), stage 2 |
-| skiaz_bias | cells/skiaz_bias.spice | gate bias of the slices' current limits, from a long nfet with its gate at vdd |
+| skiaz_bias | cells/skiaz_bias.spice | gate bias of the slices' current limits: four long nfets with their gates at vdd (about 50 µA at tt) into four diode pfet fingers, and 16 µm² of pfet decoupling |
 | skiaz_core | cells/skiaz_core.spice | signal and reference halves, bias, equalizers |
 | skiaz_clkgen | cells/skiaz_clkgen.spice | static CMOS phase generator, longer az1 to az2 gap in low power |
 | skiaz_latch | cells/skiaz_latch.spice | StrongARM latch, 8/0.25 µm nfet_01v8_lvt input pair |
@@ -129,7 +129,7 @@ Both create a virtual environment in .venv with numpy, scipy, matplotlib and pyt
 | fast | benches/fast.sp | fast mode, 50 MHz | errors, delay_ns, idd_ma, settle_ratio, overshoot_pct, strobe_cm_min_v, strobe_cm_max_v and unjudged strobe, vref and closing-distance figures |
 | lowpower | benches/lowpower.sp | low power, 5 MHz | errors, idd_ua, settle_ratio, overshoot_pct, strobe common mode and the unjudged figures |
 | late_fast, late_lowpower | benches/late_*.sp | far level when `in` closes, near level 8 ns (fast) or 20 ns (low power) before the edge | errors |
-| offset | benches/offset.sp | fast mode, stair of 0.25 mV a cycle from vref - 8 mV to vref + 8 mV, 30 mismatch samples | offset_mv |
+| offset | benches/offset.sp | fast mode, stair from vref - 8 mV to vref + 8 mV, 0.25 mV a cycle inside ±4.5 mV and 1 mV a cycle beyond, 30 mismatch samples | offset_mv |
 | startup | benches/startup.sp | supply ramp from zero in 100 ns, inp alternating vref ± 5 mV | cycles |
 | noise | benches/noise.sp | .noise at the auto-zero point | noise_uv (an estimate) |
 | ripple | benches/ripple.sp | fast mode with 50 mV of 10 MHz on the supply | errors |
@@ -183,4 +183,4 @@ The whole `make test` took 33.3 minutes on eight cores and 245 CPU minutes, over
 
 Everything not met or not built is listed in signoff/pending, which CI prints. doc/design_review.rst holds the design reviews and the test or run for each finding, doc/failures.md the design failures met so far with their causes and fixes, doc/attempts/ the recorded attempts at rows still missed, and doc/crossings.md the runs at the crossings of the supply, temperature and passive ranges.
 
-The slow recovery of the current limits' bias node vb on the extracted core is the first thing to mend: a lower impedance or a much larger capacitance on vb, which changes skiaz_bias and its layout. It is not built, so whether it brings back the settling and offset figures that the schematic met is not known. In low-power mode at ss_cold a near level that arrives 20 ns before the edge after a full-range level is still misread, because one slice's gm cannot recover in time, so the low-power setup time at that corner is longer than 20 ns.
+The offset row is missed at ss_cold on the extracted core. Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the 90 to 114 fF of wiring on each extracted stage output lowers (doc/attempts/offset.md). Closing it needs stage outputs with far less wiring or a latch input that is auto-zeroed too, which changes the plan. The fast settle row is missed at ss_cold, where the first window follows the vref pin's recovery from the deck's far start through the bench's 1 kOhm. In low-power mode at ss_cold a near level that arrives 20 ns before the edge after a full-range level is still misread, because one slice's gm cannot recover in time, so the low-power setup time at that corner is longer than 20 ns.

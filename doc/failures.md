@@ -70,4 +70,10 @@ With the drawn core in the sign-off configuration every whole-circuit run failed
 
 ## Bias node kicked by the shorts' closing in the extracted core
 
-On the extracted core the auto-zero windows settle far more slowly than on the schematic: in the fast bench at tt, vref 0.9 V, a1s and a1r moved together from about -20 mV back to their end value with a time constant of about 2.5 ns, and settle_ratio read 0.95 in fast mode and 0.90 in low power, against 0.73 and 0.16 on the schematic. Saving the current limits' gate bias vb in a copy of that run showed it kicked by 75 mV when the shorts close and recovering over several ns, and the trip points follow it. Each slice's limit pfet couples its drain, which swings as the stage walks back from a rail, onto vb, and the layout adds wiring coupling to the node, which is held only by the diode of skiaz_bias (about 10 kOhm) and a small decoupling device. The fix is a lower impedance or a much larger capacitance on vb, which changes skiaz_bias and its layout; it is not made yet, and az_settle_fast and az_settle_lowpower stay listed.
+On the extracted core the auto-zero windows settled far more slowly than on the schematic: in the fast bench at tt, vref 0.9 V, a1s and a1r moved together from about -20 mV back to their end value with a time constant of about 2.5 ns, and settle_ratio read 0.95 in fast mode and 0.90 in low power, against 0.73 and 0.16 on the schematic. Saving the current limits' gate bias vb in a copy of that run showed it kicked by 75 mV when the shorts close and recovering over several ns, and the trip points follow it. The extracted netlist put 5.4 fF between vb and az1 and as much between vb and az2: in each stage row the vb track lay beside the az track for half the row's length, so each full swing of a short's gate moved vb, which only the diode of skiaz_bias (about 8 kOhm at 13 uA) and 16 fF of decoupling held.
+
+vb now runs on the band's lowest track, beside en, which is static; the bias carries four times the current through four copies of the reference and diode fingers, so the limits' current is unchanged, and 16 um2 of pfet decoupling hold the node. Moving vb beside a_r first was tried: it put 9.7 fF between vb and each of a1r and a2r, and the deck's far start (a1r from 0 to 0.72 V) kicked vb by 26 mV. With the final layout, settle_ratio in fast mode reads 0.66 to 0.68 at tt and 0.53 to 0.55 at ff_hot, and in low power 0.20 to 0.26 at every corner (extracted core, `signoff sim` of the fast and lowpower benches in a copy of the tree). The supply current rose by 37 uA in fast mode and 39 uA in low power.
+
+## Offset spread at ss_cold on the extracted core
+
+The offset row, met on the schematic at every corner, reads 5.34 mV at ss_cold on the extracted core with the bias node fixed (sigma 1.63 mV against 0.54 mV on the schematic). Stage 2's own trip mismatch is left on y2s - y2r after auto-zero and reaches the latch, which compares the two outputs directly, divided only by the chain's gain at the strobe; the 90 to 114 fF of wiring on each extracted stage output lowers that gain. A larger latch input pair and stronger cross loads did not change the figure. It is not fixed; doc/attempts/offset.md gives the runs.

@@ -41,3 +41,7 @@ The differential gain fell with it (y2s - y2r at the strobe for 5 mV dropped fro
 ## What is left
 
 With the present circuit (slices at 0.15 µm, standard-vt shorts 20/0.15 µm) the largest figures come from two cases. The first window of every run starts from the deck's far start with the stage inputs at 0 V, and the charge that a1 draws through Cc1 lifts the vref pin by about 300 mV. The pin recovers with the bench's 1 kOhm and about 1.1 pF (τ about 1.3 ns), and a1 follows it past its end value and back. In later windows the residue is a swing past the end value of 1 to 2 mV followed by a return of a fraction of a millivolt, as the slow common-mode recovery and stage 2's coupling through Cc2 finish after the loop itself has settled. Both are below what the loops' own damping sets: the loop-gain bench gives phase margins of 92° or more for every loop at every corner in both modes (benches/blocks/stage.md). The row stays in signoff/pending with its figures.
+
+## Extracted core
+
+With the core drawn, extracted and its bias node made quiet (doc/failures.md), the low-power bench at tt, vref 1.4 V reads 334 %, from y1s in the window after a far level. Its largest excursion is the output 160 mV above its end value as az1 closes; the short shares its charge with a1 within 0.13 ns and y1s lands 9.7 mV below the end value, then rises 34 mV above it while a1 is pulled back to trip, and decays from there with no further crossing. The row's reading takes that single return as the swing back, so the figure follows how far a1 and y1 are apart when the short closes (a1_close_mv and the closing_distance row), not an oscillation of the loop.

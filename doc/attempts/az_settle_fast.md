@@ -16,4 +16,8 @@ Slices at L = 0.15 µm raised the ss_cold current from 0.15 to 0.23 mA in all. W
 
 ## Extracted core
 
-With the core drawn and extracted, the figure is 0.91 to 0.97 at every corner, and the low-power row, met on the schematic, reads 0.75 to 0.91. The slow mode is common to both halves and follows the current limits' bias vb, which the shorts' closing kicks by about 75 mV (doc/failures.md). This is not counted as an attempt at the row; the bias fix is the next one.
+With the core drawn and extracted, the figure was 0.91 to 0.97 at every corner, and the low-power row, met on the schematic, read 0.75 to 0.91. The slow mode was common to both halves and followed the current limits' bias vb, which the az tracks beside it kicked by about 75 mV (doc/failures.md).
+
+## Attempt 4: vb on a quiet track, four times the bias current
+
+vb was moved to a track beside en, the bias current raised fourfold at the same mirror ratio and its decoupling raised to 16 um2. On the extracted core the figure is 0.66 to 0.68 at tt and 0.53 to 0.55 at ff_hot, both met, and 0.89 to 0.95 at ss_cold. At ss_cold, vref 0.9 V, the first window is the worst (0.95): the far start lifts the vref pin to 1.05 V, which recovers through the bench's 1 kOhm with a time constant of about 2.5 ns, and vb, kicked 15 mV by the same start, recovers with about 2.5 ns. The windows after far levels read up to 0.82 at a1s, where fs returns through the reference switch from the pin. The row stays in signoff/pending with the ss_cold figure.
