@@ -67,35 +67,35 @@ In low-power mode az2 opens 4.87 ns after the falling edge at tt (9.30 ns at ss_
 
 ## Results
 
-Every figure below comes from one `make test` (pytest, then `signoff run` on signoff/core.toml and signoff/skiaz.toml) in a clean clone at commit 2dfe591. In signoff/skiaz.toml the core is the extracted layout and the clock generator, latch, SR latch and register are schematics with estimated wire loads. Rows with three vrefs give the worst of vref 0.3, 0.9 and 1.4 V at each corner. Met means met at every corner run.
+Every figure below comes from one `make test` (pytest, then `signoff run` on signoff/core.toml and signoff/skiaz.toml), run by `.ci/run` in a clean clone at commit efc595b. In signoff/skiaz.toml the core is the extracted layout and the clock generator, latch, SR latch and register are schematics with estimated wire loads. Rows with three vrefs give the worst of vref 0.3, 0.9 and 1.4 V at each corner. Met means met at every corner run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | decide_typical: wrong decisions, fast mode, typical | 0 | 0 | | | met |
 | decide_fast: wrong decisions, fast mode | 0 | 0 | 0 | 0 | met |
 | decide_lowpower: wrong decisions, low power | 0 | 0 | 0 | 0 | met |
-| delay: clock edge to valid output (ns) | 2 | 0.83 | 1.53 | 0.67 | met |
-| offset: \|mean\| + 3 sigma, 30 samples, vref 0.9 V (mV) | 3 | 1.70 | 5.79 | 3.07 | pending |
-| idd_fast (mA) | 1.4 | 1.20 | | | met |
-| idd_lowpower (uA) | 400 | 287 | | | met |
-| az_settle_fast: share of the phase | 0.8 | 0.95 | 0.97 | 0.91 | pending |
-| az_ringing_fast (%) | 2 | 194 | 16 | 403 | pending |
-| az_settle_lowpower: share of the phase | 0.8 | 0.91 | 0.78 | 0.91 | pending |
-| az_ringing_lowpower (%) | 2 | 277 | 132 | 281 | pending |
+| delay: clock edge to valid output (ns) | 2 | 0.83 | 1.51 | 0.69 | met |
+| offset: \|mean\| + 3 sigma, 30 samples, vref 0.9 V (mV) | 3 | 1.19 | 5.34 | 2.21 | pending |
+| idd_fast (mA) | 1.4 | 1.24 | | | met |
+| idd_lowpower (uA) | 400 | 326 | | | met |
+| az_settle_fast: share of the phase | 0.8 | 0.68 | 0.95 | 0.55 | pending |
+| az_ringing_fast (%) | 2 | 14 | 288 | 153 | pending |
+| az_settle_lowpower: share of the phase | 0.8 | 0.21 | 0.26 | 0.42 | met |
+| az_ringing_lowpower (%) | 2 | 334 | 917 | 233 | pending |
 | startup: cycles after the ramp, vref 0.9 V | 2 | 0 | 1 | 0 | met |
 | model_offset (mV) | 0.5 | not built | | | pending |
-| noise, stretch, estimate, vref 0.9 V (uV) | 300 | 488 | 1738 | 560 | missed (stretch) |
-| ripple, stretch: wrong decisions | 0 | 0 | 0 | 0 | met (stretch) |
+| noise, stretch, estimate, vref 0.9 V (uV) | 300 | 488 | 1752 | 560 | missed (stretch) |
+| ripple, stretch: wrong decisions | 0 | 0 | 1 | 0 | missed (stretch) |
 | late_step_fast (project row): wrong decisions | 0 | 0 | 0 | 0 | met |
 | late_step_lowpower (project row): wrong decisions | 0 | 0 | 2 | 0 | pending |
-| strobe_cm_fast, strobe_cm_lowpower (project rows): lowest latch input common mode (V) | at least 0.45 | 0.73 / 0.74 | 0.68 / 0.70 | 0.73 / 0.73 | met |
-| strobe_cm_fast_high, strobe_cm_lowpower_high (project rows): highest (V) | at most 1.3 | 0.76 / 0.76 | 0.71 / 0.71 | 0.76 / 0.75 | met |
+| strobe_cm_fast, strobe_cm_lowpower (project rows): lowest latch input common mode (V) | at least 0.45 | 0.72 / 0.71 | 0.68 / 0.69 | 0.72 / 0.71 | met |
+| strobe_cm_fast_high, strobe_cm_lowpower_high (project rows): highest (V) | at most 1.3 | 0.74 / 0.73 | 0.71 / 0.71 | 0.74 / 0.73 | met |
 | core_decide (signoff/core.toml): wrong signs at the strobe, core alone | 0 | 0 | 0 | 0 | met |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations, flow_derate, flow_period | as locked | not built | | | pending |
 
 signoff/core.toml ends in SIGNOFF PASS: zero DRC errors, an LVS match, the extraction and core_decide on the extracted core, and its planted layout fault is caught by LVS. signoff/skiaz.toml ends in SIGNOFF OPEN with the rows marked pending above, and its planted circuit fault is caught by decide_typical.
 
-The offset row was met on the schematic at every corner (1.21, 1.79 and 2.37 mV at tt, ss_cold and ff_hot, `signoff sim signoff/skiaz.toml offset` at commit b6c1597, before the core was drawn), and the extracted core misses it at ss_cold and ff_hot. On the extracted core the chain's gain is lower (in core_decide at tt the smallest y2s - y2r at ±5 mV falls from 105 to 65 mV), and the current limits' bias node is kicked by about 75 mV when the shorts close and recovers over several nanoseconds, which also slows every auto-zero window (doc/failures.md). The low-power settle row, met on the schematic (0.16 to 0.50), is missed on the extracted core for the same reason. The noise figure is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
+The offset row is met on the schematic at every corner (1.21, 1.79 and 2.37 mV at tt, ss_cold and ff_hot, `signoff sim signoff/skiaz.toml offset` at commit b6c1597 before the core was drawn, and 1.71 mV at ss_cold with the present bias, the same command with `--schematic` on this design), and the extracted core misses it at ss_cold. Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the extracted wiring on the stage outputs lowers (doc/attempts/offset.md). The ripple stretch row makes one wrong decision at ss_cold, vref 0.9 V: the +5 mV decision after a 0.3 V level, which the fast bench decides right without ripple. The noise figure is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
 
 ## Block figures
 
@@ -163,21 +163,21 @@ The extracted wiring is far above the schematic's former estimates (61 fF on f, 
 
 ## CPU time
 
-CPU seconds of every ngspice run, written by the deck itself from /proc at the end of its .control block, in the same `make test` at commit 2dfe591. signoff ran up to eight simulations at a time on eight cores. No run was timed alone.
+CPU seconds of every ngspice run, written by the deck itself from /proc at the end of its .control block, in the same run at commit efc595b. signoff ran up to eight simulations at a time on eight cores. No run was timed alone.
 
 | Configuration | Bench | Runs | CPU s in all | CPU s a run, tt | CPU s a run, ss_cold | CPU s a run, ff_hot |
 |---|---|---|---|---|---|---|
-| skiaz | fast | 9 | 257 | 27.0 to 32.2 | 28.2 to 29.1 | 24.1 to 28.5 |
-| skiaz | lowpower | 9 | 1153 | 117 to 126 | 112 to 143 | 133 to 143 |
-| skiaz | late_fast | 9 | 152 | 14.4 to 18.5 | 16.2 to 18.5 | 14.7 to 20.7 |
-| skiaz | late_lowpower | 9 | 763 | 79.5 to 88.1 | 78.2 to 102 | 78.0 to 81.2 |
-| skiaz | offset | 90 | 11764 | 110 to 156 | 109 to 163 | 108 to 164 |
-| skiaz | startup | 3 | 75 | 24.6 | 26.7 | 23.4 |
-| skiaz | ripple | 9 | 221 | 22.7 to 26.5 | 25.4 to 26.6 | 20.5 to 26.6 |
-| skiaz | noise | 3 | 7 | 2.9 | 2.2 | 1.9 |
-| core | core | 9 | 201 | 20.1 to 22.5 | 21.5 to 26.8 | 18.1 to 25.8 |
+| skiaz | fast | 9 | 252 | 21.7 to 34.5 | 23.4 to 33.4 | 28.0 to 32.2 |
+| skiaz | lowpower | 9 | 1243 | 125 to 163 | 115 to 157 | 122 to 159 |
+| skiaz | late_fast | 9 | 157 | 14.8 to 18.3 | 15.6 to 18.9 | 14.9 to 20.0 |
+| skiaz | late_lowpower | 9 | 705 | 88.2 to 90.6 | 68.5 to 72.4 | 67.5 to 79.9 |
+| skiaz | offset | 90 | 7611 | 69.5 to 123 | 70.6 to 106 | 74.8 to 140 |
+| skiaz | startup | 3 | 67 | 25.4 | 20.0 | 21.8 |
+| skiaz | ripple | 9 | 189 | 20.0 to 20.1 | 21.0 to 22.9 | 20.0 to 21.9 |
+| skiaz | noise | 3 | 6 | 1.9 | 1.9 | 1.9 |
+| core | core | 9 | 185 | 20.1 to 22.4 | 18.9 to 20.3 | 18.5 to 25.7 |
 
-The whole `make test` took 33.3 minutes on eight cores and 245 CPU minutes, over the 30 minutes that CI aims at and about 125 minutes on two cores, past CI's 120-minute limit there. The 90 offset runs are 80 % of it. The offset deck already saves only clk and out and uses KLU, and a 0.2 ns largest step failed the 20 ps check (Benches), so the next cut has to come from the circuit's cost per step or from fewer lead-in cycles.
+The whole `.ci/run` took 23.8 minutes on eight cores and 175 CPU minutes, about 88 minutes on two cores. The 90 offset runs are 72 % of it. The offset stair takes 0.25 mV steps only inside ±4.5 mV and 1 mV steps out to ±8 mV, 48 cycles in place of 68.
 
 ## Open items
 
