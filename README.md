@@ -159,7 +159,7 @@ Counted from the centre, the signal half's slices sit at −4, −1, 2 and 3 and
 
 signoff/core.toml signs the drawn core off on its own: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, a capacitance-only extraction, and core_decide (the wrong signs of y2s - y2r at the strobe, core alone with ideal phases) on the extracted netlist. In signoff/skiaz.toml the core is simulated as extracted in every row, and the other blocks as schematics with estimated wire loads between them.
 
-The extracted wiring is far above the schematic's former estimates (61 fF on f, 70 fF on a1, 113 fF on y1, 58 fF on a2 and 92 fF on y2, against 3 to 8 fF), and the coupling between each stage's input and output lowers the chain's gain: in core_decide at tt the smallest y2s - y2r at ±5 mV falls from 105 mV on the schematic to 65 mV extracted.
+The extracted wiring is far above the schematic's former estimates (61 fF on f, 70 fF on a1, 113 fF on y1, 58 fF on a2 and 92 fF on y2, against 3 to 8 fF), and the coupling between each stage's input and output lowers the chain's gain: in core_decide at tt the smallest y2s - y2r at ±5 mV falls from 105 mV on the schematic to 71 mV extracted (the run at efc595b).
 
 ## CPU time
 
