@@ -12,7 +12,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 # post scripts run as python3 from PATH, so the environment's python3 must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all decks fast plot layout test pytest signoff clean
+.PHONY: all decks fast plot layout logic ctrl timing speed phases test pytest signoff clean
 
 all: fast plot layout
 
@@ -23,7 +23,7 @@ $(VENV)/bin/activate: requirements.txt
 
 decks: $(VENV)/bin/activate
 	$(PYTHON) benches/make_decks.py
-	git diff --exit-code -- benches/*.sp
+	git diff --exit-code -- benches/*.sp benches/blocks/inp_timing.sp
 
 # the main job shows the figures even when a row is missed; the plot fails on a missing or broken record
 fast: decks
@@ -36,12 +36,32 @@ plot: $(VENV)/bin/activate
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py build/gds/skiaz_core.gds doc/core_layout.png
 
+logic:
+	python3 scripts/logic_bench.py
+
+# skiaz_ctrl through the stock flow, then its routed netlist as kit cells for ngspice
+ctrl:
+	env -u SIGNOFF_DIR python3 scripts/flow.py
+	python3 scripts/routed_spice.py build/ctrl/results/sky130hd/skiaz_ctrl/base/6_final.v build/ctrl/skiaz_ctrl.spice
+
+# datasheet records outside CI; a sweep prints its misses on purpose, so its status is only reported
+timing: decks layout
+	$(SIGNOFF) sim benches/blocks/timing.toml inp_timing --corner tt,ss_cold,ff_hot || \
+	    echo "signoff sim exited $$?: the sweep's failing points are listed above"
+
+speed: decks layout ctrl
+	$(SIGNOFF) sim $(CONFIG) speed_change --corner tt,ss_cold,ff_hot --at vref=0.3,0.9,1.4
+
+phases: $(VENV)/bin/activate
+	$(SIGNOFF) sim benches/blocks/logic.toml clkgen --corner tt --at speed=1 --out build/signoff/phases
+	$(PYTHON) scripts/plot_phases.py build/signoff/phases/spec/clkgen/tt_speed_1.0/clkgen.raw doc/phases_tt.png
+
 test: pytest signoff
 
 pytest: $(VENV)/bin/activate
 	$(PYTHON) -m pytest -q tests
 
-signoff: decks layout
+signoff: decks layout ctrl
 	mkdir -p build
 	status=0; \
 	for config in $(CONFIGS); do \

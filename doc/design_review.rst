@@ -29,8 +29,10 @@ First review
        bench changes inp 2 ns after the rising edge.
      - fast and startup benches with full-range steps before every
        near-threshold decision (decide_typical at tt in CI, decide_fast at
-       every corner). The hold-time sweep of the inp edge at ss_cold is not
-       built yet.
+       every corner). The inp_timing sweep of the input edge
+       (benches/blocks/timing.md, outside CI) gives a hold time of 0.40,
+       0.55 and 0.44 ns after the clock pin's edge at tt, ss_cold and
+       ff_hot.
    * - DR2
      - One sign-off run with the extracted core was estimated at about 190
        CPU minutes, near CI's limit on two cores.
@@ -152,10 +154,14 @@ simulation that would show it, or checked against what is built.
      - With speed_req and a faster clock applied together, the decisions
        after the change run at 50 MHz on one slice while valid stays high.
      - serious
-     - Not built yet. The rule for skiaz_ctrl is that clk rises above
-       5 MHz only after the applied speed reads 1 and slows before
-       speed_req falls, and the applied speed is exported as status.
-     - The speed-change bench with skiaz_ctrl, listed in signoff/pending.
+     - skiaz_ctrl applies speed_req through two flops at a rising edge
+       and exports the applied speed. The clock rises above 5 MHz only
+       after it reads 1 and slows before speed_req falls (README and
+       datasheet), and valid masks the decision at the applying edge.
+     - speed_change bench with skiaz_ctrl's routed netlist (project row
+       speed_change_masked at every corner in CI, and vref 0.3 and 1.4 V
+       outside CI): no wrong decision after either change; the Icarus
+       bench checks the clock rule and the masking (logic_bench).
    * - R4
      - Supply current averaged over the whole sequence includes cycles in
        which the signal half is saturated and draws almost nothing, which
@@ -230,18 +236,21 @@ both halves with ideal clock ramps, no latch and no mismatch.
        fast mode needs a per-corner setup-time measurement instead. The
        low-power bench holds the far level for 75 ns with ``in`` closed at
        every corner.
-     - late_step_lowpower at every corner; the fast-mode setup-time sweep is
-       listed in signoff/pending.
+     - late_step_lowpower at every corner; the inp_timing sweep gives a
+       fast-mode setup time of 6.2, 6.25 and 5.16 ns before the clock
+       pin's edge at tt, ss_cold and ff_hot (benches/blocks/timing.md).
    * - C5
      - In low power at ss_cold ``in`` closes 10.45 ns after the falling edge,
        later than a 50 MHz half period, so a low-power selection at 50 MHz
        could close ``in`` after the next sampling instant and overlap
        ``ref``.
      - minor
-     - Not built yet. skiaz_ctrl's rule that clk runs at 5 MHz or less
-       whenever the applied speed is 0 covers it.
-     - The speed-change bench with skiaz_ctrl at ss_cold, listed with
-       skiaz_ctrl in signoff/pending.
+     - skiaz_ctrl's rule that clk runs at 5 MHz or less whenever the
+       applied speed is 0 covers it.
+     - speed_change bench at ss_cold (and every corner), whose
+       measurement refuses a run in which the clock runs above 5 MHz while
+       speed reads 0; the Icarus bench counts any such period as a
+       failure.
 
 The review found the long pfet of the shorts sound (20 pA for the nfet and
 1.6 pA for the pfet at ff, 85 °C), the damping of a kicked shorted loop

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError
-from measure import autozero, decisions, noise, offset, stimulus, supply
+from measure import autozero, decisions, noise, offset, speed_change, stimulus, supply
 from measure.raw import read_raw
 
 LOOP_VECTORS = ("az1", "az2", "az1b", "az2b", "lclk", "vref", "vref_src",
@@ -18,6 +18,8 @@ VECTORS = {
     "late_lowpower": ("clk", "out"),
     "offset": ("clk", "out"),
     "startup": ("clk", "out", "vdd"),
+    "speed_change": ("clk", "out", "speed", "valid", "result"),
+    "inp_timing": ("clk", "out"),
 }
 IDD_SCALE = {"fast": ("idd_ma", 1e3), "lowpower": ("idd_ua", 1e6)}
 
@@ -55,9 +57,11 @@ def measure(bench, run_dir, vdd, vref):
         return {"offset_mv": offset.offset_mv(time, out, edges, vdd)}
     if bench == "startup":
         return {"cycles": decisions.startup_cycles(time, out, record["vdd"], edges, bench, vref)}
+    if bench == "speed_change":
+        return speed_change.speed_change_figures(time, record, edges, vref, vdd)
 
     figures = {"errors": decisions.count_errors(time, out, edges, bench, vref, vdd)}
-    if bench in ("ripple", "late_fast", "late_lowpower"):
+    if bench in ("ripple", "late_fast", "late_lowpower", "inp_timing"):
         return figures
     if bench == "fast":
         figures["delay_ns"] = decisions.worst_delay(time, out, edges, bench, vref, vdd)

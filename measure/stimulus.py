@@ -35,6 +35,18 @@ STAIR_LEVELS = ([-8.0] * STAIR_LEAD_IN + [-8.0, -7.0, -6.0, -5.0]
 
 STARTUP_LEVELS = [5.0 if j % 2 == 0 else -5.0 for j in range(15)]
 
+# speed change: 5 MS/s in low power; speed_req rises, and the clock runs at 50 MHz from the edge
+# that applies it, which is the earliest the clock rule allows; then the clock slows to 5 MHz
+# before speed_req falls. Every near level follows a far one on its other side.
+SPEED_UP_EDGE = 5
+SPEED_DOWN_EDGE = 15
+SPEED_EDGES_NS = [FIRST_EDGE_NS + 200.0 * k for k in range(SPEED_UP_EDGE + 1)]
+SPEED_EDGES_NS += [SPEED_EDGES_NS[-1] + 20.0 * k for k in range(1, 9)]
+SPEED_EDGES_NS += [SPEED_EDGES_NS[-1] + 200.0 * k for k in range(1, 6)]
+SPEED_REQUEST_NS = (SPEED_EDGES_NS[SPEED_UP_EDGE - 2] + 50.0, SPEED_EDGES_NS[SPEED_DOWN_EDGE - 2] + 50.0)
+RESET_RELEASE_NS = 150.0
+SPEED_LEVELS = [[-5.0, FAR_LO, 5.0, FAR_HI][j % 4] for j in range(len(SPEED_EDGES_NS) - 1)]
+
 # judged: clock edges whose decisions count; idd_edges: edges bounding the current average
 BENCHES = {
     "fast": {
@@ -66,6 +78,16 @@ BENCHES = {
     "startup": {
         "period_ns": 20.0, "stop_ns": 285.0, "levels": STARTUP_LEVELS,
         "judged": list(range(5, 15)), "supply_ramp_ns": SUPPLY_RAMP_NS,
+    },
+    # the levels of fast, each arriving arrive_ns before the edge that judges it (a deck parameter)
+    "inp_timing": {
+        "period_ns": 20.0, "stop_ns": 245.0, "levels": DECISION_LEVELS,
+        "judged": list(range(3, 13)),
+    },
+    # period_ns is the shortest period; edges_ns gives every edge
+    "speed_change": {
+        "period_ns": 20.0, "edges_ns": SPEED_EDGES_NS, "stop_ns": SPEED_EDGES_NS[-1] + 150.0,
+        "levels": SPEED_LEVELS, "judged": list(range(2, len(SPEED_EDGES_NS))),
     },
 }
 
@@ -104,6 +126,8 @@ def expected(level, vref):
 def nominal_edges(bench):
     """Rising edges of the clock source, k = 0, 1, ... up to the stop time."""
     settings = BENCHES[bench]
+    if "edges_ns" in settings:
+        return list(settings["edges_ns"])
     period = settings["period_ns"]
     count = int((settings["stop_ns"] - FIRST_EDGE_NS) // period) + 1
     return [FIRST_EDGE_NS + k * period for k in range(count)]
@@ -111,7 +135,7 @@ def nominal_edges(bench):
 
 def level_change_ns(bench, j):
     """Start of the 1 ns ramp to level j (j >= 1)."""
-    return FIRST_EDGE_NS + j * BENCHES[bench]["period_ns"] + LEVEL_DELAY_NS
+    return nominal_edges(bench)[j] + LEVEL_DELAY_NS
 
 
 def late_change_ns(bench, j):

@@ -43,8 +43,10 @@ xreg regd rclk regq vddb 0 skiaz_dff
 .tran 0.1n {5*period+1n}
 
 .control
-save v(clk) v(in) v(inb) v(lclk) v(ref) v(refb) v(az1) v(az1b) v(az2) v(az2b) v(rclk) v(vddb) vsup#branch
+save v(clk) v(in) v(inb) v(lclk) v(ref) v(refb) v(az1) v(az1b) v(az2) v(az2b) v(eq1) v(eq2) v(rclk) v(vddb) vsup#branch
 run
+* phases for the datasheet's timing diagram
+write clkgen.raw v(clk) v(in) v(ref) v(lclk) v(az1) v(az2) v(eq1) v(eq2) v(rclk)
 let vh = v(vddb)[0]/2
 let vl = v(vddb)[0]/10
 let vu = v(vddb)[0]*0.9
