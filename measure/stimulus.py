@@ -38,11 +38,12 @@ STARTUP_LEVELS = [5.0 if j % 2 == 0 else -5.0 for j in range(15)]
 # speed change: 5 MS/s in low power; speed_req rises, and the clock runs at 50 MHz from the edge
 # that applies it, which is the earliest the clock rule allows; then the clock slows to 5 MHz
 # before speed_req falls. Every near level follows a far one on its other side.
-SPEED_UP_EDGE = 5
-SPEED_DOWN_EDGE = 15
+SPEED_UP_EDGE = 3
+SPEED_FAST_CYCLES = 6
+SPEED_DOWN_EDGE = SPEED_UP_EDGE + SPEED_FAST_CYCLES + 2
 SPEED_EDGES_NS = [FIRST_EDGE_NS + 200.0 * k for k in range(SPEED_UP_EDGE + 1)]
-SPEED_EDGES_NS += [SPEED_EDGES_NS[-1] + 20.0 * k for k in range(1, 9)]
-SPEED_EDGES_NS += [SPEED_EDGES_NS[-1] + 200.0 * k for k in range(1, 6)]
+SPEED_EDGES_NS += [SPEED_EDGES_NS[-1] + 20.0 * k for k in range(1, SPEED_FAST_CYCLES + 1)]
+SPEED_EDGES_NS += [SPEED_EDGES_NS[-1] + 200.0 * k for k in range(1, 5)]
 SPEED_REQUEST_NS = (SPEED_EDGES_NS[SPEED_UP_EDGE - 2] + 50.0, SPEED_EDGES_NS[SPEED_DOWN_EDGE - 2] + 50.0)
 RESET_RELEASE_NS = 150.0
 SPEED_LEVELS = [[-5.0, FAR_LO, 5.0, FAR_HI][j % 4] for j in range(len(SPEED_EDGES_NS) - 1)]

@@ -41,10 +41,10 @@ def figures(waves):
 
 def test_schedule():
     edges = np.array(stimulus.nominal_edges(BENCH))
-    assert len(edges) == 19
-    assert np.all(np.diff(edges)[:UP] == 200.0) and np.all(np.diff(edges)[UP:13] == 20.0)
-    assert np.all(np.diff(edges)[13:] == 200.0)
-    assert stimulus.SPEED_REQUEST_NS == (651.0, 1211.0)
+    assert len(edges) == 14 and UP == 3 and DOWN == 11
+    assert np.all(np.diff(edges)[:UP] == 200.0) and np.all(np.diff(edges)[UP:9] == 20.0)
+    assert np.all(np.diff(edges)[9:] == 200.0)
+    assert stimulus.SPEED_REQUEST_NS == (251.0, 771.0)
     assert stimulus.level_change_ns(BENCH, UP + 1) == edges[UP + 1] + 2.0
     assert [stimulus.is_near(stimulus.SPEED_LEVELS[k - 1]) for k in (UP, DOWN)] == [True, True]
 
@@ -54,11 +54,12 @@ def test_clean_run():
 
 
 def test_wrong_decisions_after_each_change():
-    result = figures(record(wrong=(UP, UP + 1, DOWN + 2), mask=2))
+    result = figures(record(wrong=(UP, UP + 1, DOWN + 1), mask=1))
     assert result["first_valid_up"] == 2
-    assert result["first_valid_down"] == 3
-    assert result["unmasked_errors"] == 1
+    assert result["first_valid_down"] == 2
+    assert result["unmasked_errors"] == 2
     assert result["errors"] == 3
+    assert figures(record(wrong=(UP, UP + 1, DOWN + 1), mask=2))["unmasked_errors"] == 0
 
 
 def test_directions_kept_apart():

@@ -33,8 +33,9 @@ Every inverter slice carries a self-shorted inverter on its own output and a wea
 | skiaz_srlatch | cells/skiaz_srlatch.spice | NAND SR latch and output buffer |
 | skiaz_dff | cells/skiaz_dff.spice | output register on rclk |
 | skiaz | cells/skiaz.spice | top level, speed buffer and estimated wire loads |
+| skiaz_ctrl | rtl/skiaz_ctrl.sv | speed synchronizer, valid flag and edge events, synthesizable SystemVerilog taken through the stock OpenROAD flow on sky130hd |
 
-All circuits are hand-written SPICE on the SKY130 PDK (nfet_01v8, pfet_01v8, nfet_01v8_lvt and cap_mim_m3_1), with junction areas on every device.
+All analog circuits are hand-written SPICE on the SKY130 PDK (nfet_01v8, pfet_01v8, nfet_01v8_lvt and cap_mim_m3_1), with junction areas on every device. doc/datasheet.md is the user's reference: pins, operating conditions, the electrical table over the corners, timing, the change of speed and the model's curves.
 
 ## Ports
 
@@ -48,7 +49,18 @@ All circuits are hand-written SPICE on the SKY130 PDK (nfet_01v8, pfet_01v8, nfe
 | out | output | logic | 1 when inp was above vref at the last rising edge of clk |
 | q | output | logic | out registered on rclk (falling edge of clk plus about 0.2 ns) |
 
-inp must reach its final level, through the bench's 1 kOhm and 0.5 pF, at least 8 ns before the rising edge in fast mode and 20 ns before it in low-power mode, and be held for 2 ns after it. These are the conditions that the benches test (late_fast and late_lowpower for the setup time). In low-power mode at ss_cold 20 ns is not enough after a full-range level (see Open items). The measured hold time is not made yet.
+In fast mode inp must reach its level, through the bench's 1 kOhm and 0.5 pF, 6.25 ns before the rising edge of clk at the pin and hold it for 0.55 ns after it, the worst over the corners of the inp_timing sweep (benches/blocks/timing.md, extracted core). The late_fast bench keeps its near level 8 ns before the edge. In low-power mode the late_lowpower bench gives the near level 20 ns, which is not enough at ss_cold after a full-range level (see Open items), and no sweep was run.
+
+## Control logic
+
+skiaz_ctrl runs on the comparator's clock. speed_req passes two flops, and the second is `speed`, which drives the comparator's speed pin just after a rising edge and is read back by the peripheral as the applied speed. The comparator's q changes half a cycle after each decision, so skiaz_ctrl registers it at the next rising edge as `result`. `valid` is low for RESET_MASK captures after reset and for CHANGE_MASK decisions from the one made at the edge that applies a new speed. `rise` and `fall` are one-cycle events when result changes between two valid captures.
+
+| Parameter | Value | Reason |
+|---|---|---|
+| CHANGE_MASK | 1 | the speed_change bench found every decision right after a change, at every corner and threshold; the decision at the applying edge is evaluated while the slice enables switch, so it is masked as a margin |
+| RESET_MASK | 3 | at least CHANGE_MASK + 1, since reset drops speed at any point of a cycle, and more than the start-up row's two cycles |
+
+The clock may run above 5 MHz only while `speed` reads 1. To enter fast mode, speed_req is raised with the clock at 5 MHz or less, and the clock is raised once `speed` reads 1. To leave it, the clock is lowered to 5 MHz before speed_req falls. In low-power mode at ss_cold `in` closes 10.5 ns after the falling edge, so a faster clock would overlap the input and reference switches. rst_n is asynchronous and must be released from a register on clk.
 
 ## Clock phases
 
@@ -118,7 +130,17 @@ On a fresh machine with ngspice, the SKY130 PDK under $PDK_ROOT, `signoff` and P
     make          # fast bench at the typical corner, its figures and doc/fast_tt.png, and the core's layout
     make test     # pytest, then signoff run on every configuration in signoff/, then signoff/pending and the CPU time of every bench
 
-Both create a virtual environment in .venv with numpy, scipy, matplotlib and pytest from PyPI (requirements.txt). The layout script runs under the Python that carries klayout.db ($PYTHON_EXE). `.ci/run` checks that the tools are present and runs `make test`.
+Both create a virtual environment in .venv with numpy, scipy, matplotlib and pytest from PyPI (requirements.txt). The layout script runs under the Python that carries klayout.db ($PYTHON_EXE). The logic needs Icarus Verilog, and skiaz_ctrl's flow needs Yosys, OpenROAD and the stock OpenROAD flow scripts in $FLOW_HOME. `make test` runs the flow once to give the speed-change bench its routed netlist (`make ctrl`, build/ctrl/skiaz_ctrl.spice), and the flow bench runs it again in its own folder. `.ci/run` installs Icarus if it is missing, checks that the other tools are present and runs `make test`.
+
+Records that are too long for CI are make targets, and their results are recorded in the notes named:
+
+| Target | Runs | Recorded in |
+|---|---|---|
+| make logic | the Icarus bench and reset test | run in CI as the logic bench |
+| make ctrl | skiaz_ctrl through the stock flow, and its routed netlist as SPICE | run in CI before signoff |
+| make timing | the inp setup and hold sweep at every corner | benches/blocks/timing.md |
+| make speed | the speed-change bench at every corner and threshold | doc/datasheet.md |
+| make phases | the clock generator at tt and the timing diagram doc/phases_tt.png | doc/datasheet.md |
 
 `signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make test` fails on SIGNOFF FAIL or ERROR.
 
@@ -134,6 +156,9 @@ Both create a virtual environment in .venv with numpy, scipy, matplotlib and pyt
 | noise | benches/noise.sp | .noise at the auto-zero point | noise_uv (an estimate) |
 | ripple | benches/ripple.sp | fast mode with 50 mV of 10 MHz on the supply | errors |
 | core | benches/core_decide.sp | skiaz_core alone, fast mode, ideal phases through 200 Ohm | core.errors, the wrong signs of y2s - y2r at the strobe |
+| speed_change | benches/speed_change.sp | skiaz and skiaz_ctrl's routed netlist as kit cells; low power at 5 MHz, speed_req raised, 50 MHz from the edge that applies it, back to 5 MHz before speed_req falls | unmasked_errors (project row speed_change_masked), first_valid_up, first_valid_down, errors |
+| logic | rtl/tb, scripts/logic_bench.py | Icarus: skiaz_ctrl beside a behavioural comparator with random speed changes under the clock rule and random resets, and a reset test from unknown state | failures, unknowns |
+| flow | flow/, scripts/flow.py | the stock OpenROAD flow on sky130hd, slow and fast corners, 20 ns clock, 5 % derate | setup_slack_ns, hold_slack_ns, violations, derate_pct, period_ns |
 
 The decision benches take two unjudged cycles, then the pairs (0.3 V, vref + 5 mV), (1.4 V, vref - 5 mV), (1.4 V, vref + 5 mV), (0.3 V, vref - 5 mV), then two cycles at vref + 5 mV and vref - 5 mV over which the supply current is averaged. An end of the range equal to vref is replaced by the other end. inp changes 2 ns after the rising edge of clk, through 1 kOhm with 0.5 pF at the pin, and vref comes through the same network. The clock comes through sky130_fd_sc_hd__clkbuf_4, the supply through 1 Ohm, and out and q each drive sky130_fd_sc_hd__inv_2 and 20 fF. benches/make_decks.py generates these decks from measure/stimulus.py, which the measurement code reads too. The decks use ngspice's KLU solver, which gave the same offset stair as the default solver in a quarter less CPU time. The largest step of 0.1 ns was checked against 20 ps on the fast bench at tt, vref 0.9 V: y2s - y2r at the strobe of the closest decision read 102.3 and 101.3 mV, 0.05 mV at the input with G = 20. A 0.2 ns step read 102.9 mV and moved settle_ratio from 0.72 to 0.99, so the step was kept.
 

@@ -77,3 +77,7 @@ vb now runs on the band's lowest track, beside en, which is static; the bias car
 ## Offset spread at ss_cold on the extracted core
 
 The offset row, met on the schematic at every corner, reads 5.34 mV at ss_cold on the extracted core with the bias node fixed (sigma 1.63 mV against 0.54 mV on the schematic). Stage 2's own trip mismatch is left on y2s - y2r after auto-zero and reaches the latch, which compares the two outputs directly, divided only by the chain's gain at the strobe; the 90 to 114 fF of wiring on each extracted stage output lowers that gain. A larger latch input pair and stronger cross loads did not change the figure. It is not fixed; doc/attempts/offset.md gives the runs.
+
+## Reset mask shortened by a change of speed
+
+In the first skiaz_ctrl a change of speed reloaded the valid mask with CHANGE_MASK even when more of the reset mask was left, so a speed request held through reset could raise valid before RESET_MASK captures had passed. The defaults of that version (2 and 3) could not reach it, because the earliest change comes at the second edge after reset, but the self-checking bench with CHANGE_MASK 2 and RESET_MASK 6 reported 400 failures, each valid high right after reset. The mask is now reloaded only when the change would lengthen it, and the bench passes with the mask pairs (2, 3), (2, 6), (1, 2), (4, 5), (1, 7) and (5, 6). The bench also showed that RESET_MASK must exceed CHANGE_MASK, since reset drops speed at any point of a cycle (31 failures with 3 and 3).
