@@ -62,8 +62,9 @@ def tool(name):
 
 def simulate(top, sources, folder):
     image = folder / f"{top}.vvp"
-    build = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(image)]
-                           + [str(source) for source in sources], capture_output=True, text=True)
+    command = [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "rtl" / "tb"),
+               "-s", top, "-o", str(image)]
+    build = subprocess.run(command + [str(source) for source in sources], capture_output=True, text=True)
     (folder / f"{top}.build.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:
         raise BenchError(f"iverilog failed on {top}:\n{build.stdout}{build.stderr}")

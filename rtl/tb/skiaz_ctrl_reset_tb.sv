@@ -38,15 +38,7 @@ module skiaz_ctrl_reset_tb;
         .speed(speed[2]), .result(result[2]), .valid(valid[2]), .rise(rise[2]), .fall(fall[2])
     );
 
-    function automatic int pick(int low, int high);
-        int span;
-        int value;
-        span = high - low + 1;
-        value = $random(seed) % span;
-        if (value < 0)
-            value = value + span;
-        return low + value;
-    endfunction
+    `include "pick.svh"
 
     function automatic int unknown_bits(input logic [4:0] outputs);
         int count;

@@ -61,15 +61,7 @@ module skiaz_ctrl_tb;
         .fall(fall)
     );
 
-    function automatic int pick(int low, int high);
-        int span;
-        int value;
-        span = high - low + 1;
-        value = $random(seed) % span;
-        if (value < 0)
-            value = value + span;
-        return low + value;
-    endfunction
+    `include "pick.svh"
 
     function automatic real uniform(real low, real high);
         return low + (high - low) * pick(0, 1000000) / 1000000.0;
