@@ -12,7 +12,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 # post scripts run as python3 from PATH, so the environment's python3 must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all decks fast plot layout logic ctrl timing speed phases test pytest signoff clean
+.PHONY: all decks fast plot layout logic ctrl model timing speed phases test pytest signoff clean
 
 all: fast plot layout
 
@@ -43,6 +43,12 @@ logic:
 ctrl:
 	env -u SIGNOFF_DIR python3 scripts/flow.py
 	python3 scripts/routed_spice.py build/ctrl/results/sky130hd/skiaz_ctrl/base/6_final.v build/ctrl/skiaz_ctrl.spice
+
+# transition curves and aliasing sweeps from the model at each corner, outside CI
+model: $(VENV)/bin/activate layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --at vref=0.9 -j 2 || \
+	    echo "signoff sim exited $$?: a row above is missed or a run failed"
+	$(PYTHON) -m model.report build/signoff/skiaz.sim.model/spec/model doc
 
 # datasheet records outside CI; a sweep prints its misses on purpose, so its status is only reported
 timing: decks layout
