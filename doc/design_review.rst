@@ -86,8 +86,10 @@ First review
      - The az1 to az2 gap stores at least 90 % of the step in both modes,
        and the clock generator lengthens it in low-power mode.
      - The fast and low-power benches print y2s and y2r at the strobe. The
-       stage bench of y1 after az1 opens, which also feeds the model, is not
-       built yet.
+       gap block bench (benches/blocks/stage.md) and the model bench's chain
+       transient on the extracted core (gap_stored_pct, 73, 58 and 81 % in
+       fast mode at tt, ss_cold and ff_hot) measure the stored share; it is
+       under 90 % and listed in signoff/pending (az_gap_storage).
    * - DR8
      - A flipped record with its edge between +0.75 and +1.0 mV returned
        -0.75 mV, and an edgeless record returned ±8 mV.

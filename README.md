@@ -95,7 +95,7 @@ Every figure below comes from one `make test` (pytest, then `signoff run` on sig
 | az_settle_lowpower: share of the phase | 0.8 | 0.21 | 0.26 | 0.42 | met |
 | az_ringing_lowpower (%) | 2 | 334 | 917 | 233 | pending |
 | startup: cycles after the ramp, vref 0.9 V | 2 | 0 | 1 | 0 | met |
-| model_offset (mV) | 0.5 | not built | | | pending |
+| model_offset: model against transistors without mismatch (mV) | 0.5 | 0.25 | 0.50 | 0.25 | met |
 | noise, stretch, estimate, vref 0.9 V (uV) | 300 | 488 | 1752 | 560 | missed (stretch) |
 | ripple, stretch: wrong decisions | 0 | 0 | 1 | 0 | missed (stretch) |
 | late_step_fast (project row): wrong decisions | 0 | 0 | 0 | 0 | met |
@@ -103,7 +103,10 @@ Every figure below comes from one `make test` (pytest, then `signoff run` on sig
 | strobe_cm_fast, strobe_cm_lowpower (project rows): lowest latch input common mode (V) | at least 0.45 | 0.72 / 0.71 | 0.68 / 0.69 | 0.72 / 0.71 | met |
 | strobe_cm_fast_high, strobe_cm_lowpower_high (project rows): highest (V) | at most 1.3 | 0.74 / 0.73 | 0.71 / 0.71 | 0.74 / 0.73 | met |
 | core_decide (signoff/core.toml): wrong signs at the strobe, core alone | 0 | 0 | 0 | 0 | met |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations, flow_derate, flow_period | as locked | not built | | | pending |
+| speed_change_masked (project row): wrong decisions presented as valid after a change of speed, vref 0.9 V | 0 | 0 | 0 | 0 | met |
+| logic_bench: failed checks / logic_reset: unknown outputs | 0 / 0 | 0 / 0 | | | met |
+| flow_setup, flow_hold: worst slack over the slow and fast corners (ns) | at least 0 | 7.79 / 0.229 | | | met |
+| flow_violations, flow_derate (%), flow_period (ns) | 0, at least 5, at most 20 | 0, 5, 20 | | | met |
 
 signoff/core.toml ends in SIGNOFF PASS: zero DRC errors, an LVS match, the extraction and core_decide on the extracted core, and its planted layout fault is caught by LVS. signoff/skiaz.toml ends in SIGNOFF OPEN with the rows marked pending above, and its planted circuit fault is caught by decide_typical.
 
@@ -138,6 +141,7 @@ Records that are too long for CI are make targets, and their results are recorde
 |---|---|---|
 | make logic | the Icarus bench and reset test | run in CI as the logic bench |
 | make ctrl | skiaz_ctrl through the stock flow, and its routed netlist as SPICE | run in CI before signoff |
+| make model | the model bench at every corner, then the transition curves and aliasing sweeps | doc/model_results.md, doc/datasheet.md |
 | make timing | the inp setup and hold sweep at every corner | benches/blocks/timing.md |
 | make speed | the speed-change bench at every corner and threshold | doc/datasheet.md |
 | make phases | the clock generator at tt and the timing diagram doc/phases_tt.png | doc/datasheet.md |
@@ -157,6 +161,7 @@ Records that are too long for CI are make targets, and their results are recorde
 | ripple | benches/ripple.sp | fast mode with 50 mV of 10 MHz on the supply | errors |
 | core | benches/core_decide.sp | skiaz_core alone, fast mode, ideal phases through 200 Ohm | core.errors, the wrong signs of y2s - y2r at the strobe |
 | speed_change | benches/speed_change.sp | skiaz and skiaz_ctrl's routed netlist as kit cells; low power at 5 MHz, speed_req raised, 50 MHz from the edge that applies it, back to 5 MHz before speed_req falls | unmasked_errors (project row speed_change_masked), first_valid_up, first_valid_down, errors |
+| model | model/ | a command: block benches on the extracted core (phase times, a chain transient, small-signal and .noise runs, a latch stair), the model, then the offset stair without mismatch | offset_error_mv (model_offset), model_offset_mv, transistor_offset_mv and the model's terms and parameters |
 | logic | rtl/tb, scripts/logic_bench.py | Icarus: skiaz_ctrl beside a behavioural comparator with random speed changes under the clock rule and random resets, and a reset test from unknown state | failures, unknowns |
 | flow | flow/, scripts/flow.py | the stock OpenROAD flow on sky130hd, slow and fast corners, 20 ns clock, 5 % derate | setup_slack_ns, hold_slack_ns, violations, derate_pct, period_ns |
 
@@ -206,6 +211,8 @@ The whole `.ci/run` took 23.8 minutes on eight cores and 175 CPU minutes, about 
 
 ## Open items
 
-Everything not met or not built is listed in signoff/pending, which CI prints. doc/design_review.rst holds the design reviews and the test or run for each finding, doc/failures.md the design failures met so far with their causes and fixes, doc/attempts/ the recorded attempts at rows still missed, and doc/crossings.md the runs at the crossings of the supply, temperature and passive ranges.
+Every figure not met is listed in signoff/pending, which CI prints. Every part of the specification is built. doc/design_review.rst holds the design reviews and the test or run for each finding, doc/failures.md the design failures met so far with their causes and fixes, doc/attempts/ the recorded attempts at rows still missed, and doc/crossings.md the runs at the crossings of the supply, temperature and passive ranges.
 
 The offset row is missed at ss_cold on the extracted core. Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the 90 to 114 fF of wiring on each extracted stage output lowers (doc/attempts/offset.md). Closing it needs stage outputs with far less wiring or a latch input that is auto-zeroed too, which changes the plan. The fast settle row is missed at ss_cold, where the first window follows the vref pin's recovery from the deck's far start through the bench's 1 kOhm. In low-power mode at ss_cold a near level that arrives 20 ns before the edge after a full-range level is still misread, because one slice's gm cannot recover in time, so the low-power setup time at that corner is longer than 20 ns.
+
+The model_offset row is met with no margin at ss_cold, vref 1.4 V, where the model's 0.125 mV and the transistors' -0.375 mV differ by exactly the 0.5 mV limit. The model gives both halves the signal half's measured steps, so it cannot follow the 0.25 to 0.75 mV by which the transistors' offset without mismatch moves with vref, which comes from differences between the two drawn halves.
