@@ -156,7 +156,11 @@ The model gives both halves the steps measured on the signal half, since the hal
 mirror images. Their injection terms therefore cancel, and the residual offset without mismatch is
 the latch's own offset over the strobe gain plus the memory of the previous level. What the offset
 stair shows beyond that comes from differences between the drawn halves. The offset is read on the
-same 0.25 mV stair as the transistors', so both carry the same quantization.
+same 0.25 mV stair as the transistors', so both carry the same quantization. The share of the
+sampling step reaching the strobe is the two stages' small-signal step response over the time from
+the sampling instant to the strobe. With one half's input dummies at full size the stair moved by
+more than that share predicts, and at ss_cold the other way, so it does not hold for a step in one
+half alone. In the matched model it cancels.
 
 The transition curve spreads the residual offset by the input noise, a Gaussian whose sigma adds the
 kT/C of both far plates to the estimate from .noise at the auto-zero point (noise bench). ngspice has

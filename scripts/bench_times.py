@@ -4,37 +4,58 @@
 Usage: python3 scripts/bench_times.py build/signoff/skiaz
 Each run folder (one holding run.sp) must hold the cpu.txt that its deck
 wrote through scripts/cpu_seconds.py; a run folder without one is an error.
+A command bench's folder counts when its command.log prints ngspice_cpu_s;
+the others (logic, flow) run no ngspice and are named as not counted.
 """
 
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 
-def collect(report_dir):
+COMMAND_CPU = re.compile(r"^ngspice_cpu_s = (\S+)$", re.M)
+
+
+def place(report_dir, run):
+    parts = run.relative_to(report_dir).parts
+    if "spec" not in parts or parts.index("spec") + 2 > len(parts):
+        raise ValueError(f"unexpected run folder {run}")
+    return parts[parts.index("spec") + 1], "/".join(parts[parts.index("spec") + 2:])
+
+
+def seconds_of(path, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{path} holds {text!r}, not a number") from None
+    if value < 0:
+        raise ValueError(f"{path} holds a negative time")
+    return value
+
+
+def collect(report_dir, uncounted=None):
     report_dir = Path(report_dir)
     decks = sorted(report_dir.rglob("run.sp"))
-    if not decks:
+    logs = sorted(report_dir.rglob("command.log"))
+    if not decks and not logs:
         raise ValueError(f"no run folders under {report_dir}")
     seconds = defaultdict(dict)
     for deck in decks:
-        run = deck.parent
-        parts = run.relative_to(report_dir).parts
-        if "spec" not in parts or parts.index("spec") + 2 > len(parts):
-            raise ValueError(f"unexpected run folder {run}")
-        bench = parts[parts.index("spec") + 1]
-        label = "/".join(parts[parts.index("spec") + 2:])
-        cpu_file = run / "cpu.txt"
+        bench, label = place(report_dir, deck.parent)
+        cpu_file = deck.parent / "cpu.txt"
         if not cpu_file.is_file():
-            raise ValueError(f"{run} has no cpu.txt")
-        text = cpu_file.read_text().strip()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{cpu_file} holds {text!r}, not a number") from None
-        if value < 0:
-            raise ValueError(f"{cpu_file} holds a negative time")
-        seconds[bench][label] = value
+            raise ValueError(f"{deck.parent} has no cpu.txt")
+        seconds[bench][label] = seconds_of(cpu_file, cpu_file.read_text().strip())
+    for log in logs:
+        bench, label = place(report_dir, log.parent)
+        found = COMMAND_CPU.findall(log.read_text())
+        if len(found) > 1:
+            raise ValueError(f"{log} prints ngspice_cpu_s {len(found)} times")
+        if found:
+            seconds[bench][label] = seconds_of(log, found[0])
+        elif uncounted is not None:
+            uncounted.add(bench)
     return dict(seconds)
 
 
@@ -61,12 +82,15 @@ def main(argv):
     if len(argv) != 2:
         print(__doc__.strip(), file=sys.stderr)
         return 2
+    uncounted = set()
     try:
-        seconds = collect(argv[1])
+        seconds = collect(argv[1], uncounted)
     except (OSError, ValueError) as error:
         print(f"bench_times: {error}", file=sys.stderr)
         return 1
     print(table(seconds))
+    if uncounted:
+        print("not counted, no ngspice run: " + ", ".join(sorted(uncounted)))
     return 0
 
 

@@ -47,3 +47,30 @@ def test_empty_report_fails(tmp_path):
     with pytest.raises(ValueError, match="no run folders"):
         bench_times.collect(tmp_path)
     assert bench_times.main(["bench_times.py", str(tmp_path)]) == 1
+
+
+def make_command(root, bench, label, log):
+    run = root / "spec" / bench / label
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(log)
+
+
+def test_command_benches(tmp_path):
+    make_run(tmp_path, "fast", "tt_vref_0.9", "12.5\n")
+    make_command(tmp_path, "model", "tt_vref_0.9", "offset_error_mv = 0.25\nngspice_cpu_s = 98.0\n")
+    make_command(tmp_path, "model", "ss_cold_vref_0.9", "ngspice_cpu_s = 120.5\n")
+    make_command(tmp_path, "logic", "tt", "failures = 0\nunknowns = 0\n")
+    uncounted = set()
+    seconds = bench_times.collect(tmp_path, uncounted)
+    assert seconds["model"] == {"tt_vref_0.9": 98.0, "ss_cold_vref_0.9": 120.5}
+    assert "logic" not in seconds and uncounted == {"logic"}
+    assert "| model | 2 | 218.5 | 120.5 to 120.5 | 98.0 to 98.0 |" in bench_times.table(seconds)
+
+
+def test_garbled_command_cpu_fails(tmp_path):
+    make_command(tmp_path, "model", "tt_vref_0.9", "ngspice_cpu_s = lots\n")
+    with pytest.raises(ValueError, match="not a number"):
+        bench_times.collect(tmp_path)
+    make_command(tmp_path / "twice", "model", "tt_vref_1.4", "ngspice_cpu_s = 1\nngspice_cpu_s = 2\n")
+    with pytest.raises(ValueError, match="2 times"):
+        bench_times.collect(tmp_path / "twice")

@@ -23,7 +23,7 @@ skiaz_ctrl (standard cells, sky130_fd_sc_hd):
 | Pin | Direction | Function |
 |---|---|---|
 | clk | input | the comparator's clock |
-| rst_n | input | asynchronous reset, low active; must be released from a register on clk |
+| rst_n | input | asynchronous reset, active low, released from a register on clk |
 | speed_req | input | requested mode, asynchronous |
 | q | input | skiaz's q |
 | speed | output | applied mode, to skiaz's speed pin and to the peripheral as status |
