@@ -17,6 +17,7 @@ VECTORS = {
     "late_fast": ("clk", "out"),
     "late_lowpower": ("clk", "out"),
     "offset": ("clk", "out"),
+    "model_stair": ("clk", "out"),
     "startup": ("clk", "out", "vdd"),
     "speed_change": ("clk", "out", "speed", "valid", "result"),
     "inp_timing": ("clk", "out"),
@@ -53,8 +54,8 @@ def measure(bench, run_dir, vdd, vref):
     edges = decisions.clock_edges(time, record["clk"], vdd, bench)
     out = record["out"]
 
-    if bench == "offset":
-        return {"offset_mv": offset.offset_mv(time, out, edges, vdd)}
+    if bench in ("offset", "model_stair"):
+        return {"offset_mv": offset.offset_mv(time, out, edges, vdd, bench)}
     if bench == "startup":
         return {"cycles": decisions.startup_cycles(time, out, record["vdd"], edges, bench, vref)}
     if bench == "speed_change":
@@ -96,7 +97,7 @@ def main(argv=None):
         if bench == "noise":
             return report(noise.noise_figures(run_dir))
         vdd = environment("SIGNOFF_VDD")
-        vref = environment("SIGNOFF_VREF", required=bench not in ("offset", "startup"))
+        vref = environment("SIGNOFF_VREF", required=bench not in ("offset", "model_stair", "startup"))
         # stair and start-up levels are relative to vref, so any value serves there
         figures = measure(bench, run_dir, vdd, 0.9 if vref is None else vref)
     except MeasureError as error:

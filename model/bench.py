@@ -23,9 +23,9 @@ def environment():
 
 
 def transistor_offset_mv(run_dir, header, netlist, vdd, vref, clock):
-    _, seconds = spice.run(decks.stair_deck(header, netlist), "offset", run_dir)
-    clock.add("offset", seconds)
-    return measure("offset", run_dir, vdd, vref)["offset_mv"]
+    _, seconds = spice.run(decks.stair_deck(header, netlist), "model_stair", run_dir)
+    clock.add("stair", seconds)
+    return measure("model_stair", run_dir, vdd, vref)["offset_mv"]
 
 
 def main():
@@ -35,7 +35,7 @@ def main():
         clock = spice.Clock()
         model = Model(simulate(run_dir, header, netlist, vdd, clock), temp)
         figures = model.figures()
-        figures["model_stair_mv"] = model.stair_offset_mv()
+        figures["model_stair_mv"] = model.stair_offset_mv("model_stair")
         figures["transistor_offset_mv"] = transistor_offset_mv(run_dir, header, netlist, vdd, vref, clock)
     except (ModelError, MeasureError) as error:
         print("model.bench: %s" % error, file=sys.stderr)

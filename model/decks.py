@@ -325,9 +325,9 @@ write latch.raw lclk out
 
 
 def stair_deck(header, netlist):
-    """The offset bench's stair on the whole circuit, from the same generator and stimulus."""
+    """The offset bench's deck on the whole circuit, from the same generator, on the model's narrower stair."""
     settings = make_decks.BENCHES["offset"]
-    text = make_decks.deck("offset", **settings)
+    text = make_decks.deck("model_stair", **settings)
     top = ROOT / "cells" / "skiaz.spice"
     lines = []
     for line in text.splitlines():

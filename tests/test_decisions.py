@@ -18,10 +18,12 @@ def test_stimulus_matches_decks():
     assert stimulus.far_lo(0.3) == 1.4 and stimulus.far_hi(1.4) == 0.3
     assert len(stimulus.nominal_edges("fast")) == 13
     assert len(stimulus.nominal_edges("lowpower")) == 13
-    assert len(stimulus.nominal_edges("offset")) == 49
+    assert len(stimulus.nominal_edges("offset")) == 46
+    assert len(stimulus.nominal_edges("model_stair")) == 24
     assert len(stimulus.nominal_edges("startup")) == 15
     assert stimulus.level_change_ns("fast", 1) == 23.0
-    assert stimulus.STAIR_LEVELS[3] == -8.0 and stimulus.STAIR_LEVELS[-1] == 8.0
+    assert stimulus.STAIR_LEVELS[2] == -8.0 and stimulus.STAIR_LEVELS[-1] == 8.0
+    assert stimulus.MODEL_STAIR_LEVELS[2] == -2.5 and stimulus.MODEL_STAIR_LEVELS[-1] == 2.5
 
 
 @pytest.mark.parametrize("vref", [0.3, 0.9, 1.4])

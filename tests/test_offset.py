@@ -15,7 +15,7 @@ def record_offset(**options):
     return offset.offset_mv(time, waves["out"], edges, VDD)
 
 
-@pytest.mark.parametrize("threshold, edge", [(-2.1, -2.125), (1.9, 1.875), (5.3, 5.5), (-6.8, -6.5)])
+@pytest.mark.parametrize("threshold, edge", [(-2.1, -2.125), (1.9, 1.875), (5.3, 5.75), (-6.8, -7.25)])
 def test_clean_stair_gives_the_edge_exactly(threshold, edge):
     assert record_offset(threshold_mv=threshold) == edge
 
@@ -34,7 +34,7 @@ def test_stair_without_an_edge_is_refused(threshold):
 def test_lowest_and_highest_levels_are_checked():
     base = (LEVELS > 0.1).astype(int)
     low = base.copy()
-    low[3] = 1
+    low[stimulus.STAIR_LEAD_IN] = 1
     with pytest.raises(MeasureError, match="lowest"):
         offset.stair_offset(LEVELS, low)
     high = base.copy()

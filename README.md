@@ -155,13 +155,13 @@ Records that are too long for CI are make targets, and their results are recorde
 | fast | benches/fast.sp | fast mode, 50 MHz | errors, delay_ns, idd_ma, settle_ratio, overshoot_pct, strobe_cm_min_v, strobe_cm_max_v and unjudged strobe, vref and closing-distance figures |
 | lowpower | benches/lowpower.sp | low power, 5 MHz | errors, idd_ua, settle_ratio, overshoot_pct, strobe common mode and the unjudged figures |
 | late_fast, late_lowpower | benches/late_*.sp | far level when `in` closes, near level 8 ns (fast) or 20 ns (low power) before the edge | errors |
-| offset | benches/offset.sp | fast mode, stair from vref - 8 mV to vref + 8 mV, 0.25 mV a cycle inside ±4.5 mV and 1 mV a cycle beyond, 30 mismatch samples | offset_mv |
+| offset | benches/offset.sp | fast mode, two lead-in cycles, then a stair from vref - 8 mV to vref + 8 mV, 0.25 mV a cycle inside ±4.5 mV and 1.5 mV a cycle beyond, 30 mismatch samples | offset_mv |
 | startup | benches/startup.sp | supply ramp from zero in 100 ns, inp alternating vref ± 5 mV | cycles |
 | noise | benches/noise.sp | .noise at the auto-zero point | noise_uv (an estimate) |
 | ripple | benches/ripple.sp | fast mode with 50 mV of 10 MHz on the supply | errors |
 | core | benches/core_decide.sp | skiaz_core alone, fast mode, ideal phases through 200 Ohm | core.errors, the wrong signs of y2s - y2r at the strobe |
 | speed_change | benches/speed_change.sp | skiaz and skiaz_ctrl's routed netlist as kit cells; low power at 5 MHz, speed_req raised, 50 MHz from the edge that applies it, back to 5 MHz before speed_req falls | unmasked_errors (project row speed_change_masked), first_valid_up, first_valid_down, errors |
-| model | model/ | a command: block benches on the extracted core (phase times, a chain transient, small-signal and .noise runs, a latch stair), the model, then the offset stair without mismatch | offset_error_mv (model_offset), model_offset_mv, transistor_offset_mv and the model's terms and parameters |
+| model | model/ | a command: block benches on the extracted core (phase times, a chain transient, small-signal and .noise runs, a latch stair), the model, then the offset deck without mismatch on a stair from vref - 2.5 mV to vref + 2.5 mV in 0.25 mV steps | offset_error_mv (model_offset), model_offset_mv, transistor_offset_mv and the model's terms and parameters |
 | logic | rtl/tb, scripts/logic_bench.py | Icarus: skiaz_ctrl beside a behavioural comparator with random speed changes under the clock rule and random resets, and a reset test from unknown state | failures, unknowns |
 | flow | flow/, scripts/flow.py | the stock OpenROAD flow on sky130hd, slow and fast corners, 20 ns clock, 5 % derate | setup_slack_ns, hold_slack_ns, violations, derate_pct, period_ns |
 
