@@ -2,10 +2,6 @@ SIGNOFF ?= signoff
 CONFIG := signoff/skiaz.toml
 # every configuration in signoff/, each including its locked limits
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# signoff gives each planted fault an equal, fixed share of its workers, so with three faults the
-# model fault's nine runs would queue on two of eight cores; half again as many workers as cores
-# keeps every core busy while they run
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 FAST_RUN := build/signoff/skiaz.sim.fast/spec/fast/tt_vref_0.9
@@ -76,7 +72,7 @@ signoff: decks layout ctrl
 	status=0; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > build/signoff_$$name.log 2>&1 || status=1; \
+	    $(SIGNOFF) run $$config > build/signoff_$$name.log 2>&1 || status=1; \
 	    cat build/signoff_$$name.log; \
 	    tail -n 1 build/signoff_$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \

@@ -79,7 +79,7 @@ In low-power mode az2 opens 4.87 ns after the falling edge at tt (9.30 ns at ss_
 
 ## Results
 
-Every figure below comes from one `make test` (pytest, then `signoff run` on signoff/core.toml and signoff/skiaz.toml), run by `.ci/run` in a clean clone at commit efc595b. In signoff/skiaz.toml the core is the extracted layout and the clock generator, latch, SR latch and register are schematics with estimated wire loads. Rows with three vrefs give the worst of vref 0.3, 0.9 and 1.4 V at each corner. Met means met at every corner run.
+Every figure below comes from one `make test` (pytest, then `signoff run` on signoff/core.toml and signoff/skiaz.toml), run by `.ci/run` in a clean clone at commit 4404407. In signoff/skiaz.toml the core is the extracted layout and the clock generator, latch, SR latch and register are schematics with estimated wire loads. Rows with three vrefs give the worst of vref 0.3, 0.9 and 1.4 V at each corner. Met means met at every corner run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Every figure below comes from one `make test` (pytest, then `signoff run` on sig
 | decide_fast: wrong decisions, fast mode | 0 | 0 | 0 | 0 | met |
 | decide_lowpower: wrong decisions, low power | 0 | 0 | 0 | 0 | met |
 | delay: clock edge to valid output (ns) | 2 | 0.83 | 1.51 | 0.69 | met |
-| offset: \|mean\| + 3 sigma, 30 samples, vref 0.9 V (mV) | 3 | 1.19 | 5.34 | 2.21 | pending |
+| offset: \|mean\| + 3 sigma, 30 samples, vref 0.9 V (mV) | 3 | 1.19 | 5.34 | 2.25 | pending |
 | idd_fast (mA) | 1.4 | 1.24 | | | met |
 | idd_lowpower (uA) | 400 | 326 | | | met |
 | az_settle_fast: share of the phase | 0.8 | 0.68 | 0.95 | 0.55 | pending |
@@ -108,7 +108,7 @@ Every figure below comes from one `make test` (pytest, then `signoff run` on sig
 | flow_setup, flow_hold: worst slack over the slow and fast corners (ns) | at least 0 | 7.79 / 0.229 | | | met |
 | flow_violations, flow_derate (%), flow_period (ns) | 0, at least 5, at most 20 | 0, 5, 20 | | | met |
 
-signoff/core.toml ends in SIGNOFF PASS: zero DRC errors, an LVS match, the extraction and core_decide on the extracted core, and its planted layout fault is caught by LVS. signoff/skiaz.toml ends in SIGNOFF OPEN with the rows marked pending above, and its planted circuit fault is caught by decide_typical.
+signoff/core.toml ends in SIGNOFF PASS: zero DRC errors, an LVS match, the extraction and core_decide on the extracted core, and its planted layout fault is caught by LVS. signoff/skiaz.toml ends in SIGNOFF OPEN with the rows marked pending above, and its three planted faults are caught: the swapped latch outputs by decide_typical (10 wrong decisions at tt), the signal half's input dummies drawn at full size by model_offset (1.5 mV at ss_cold, vref 0.9 V) and the one-flop speed synchronizer by logic_bench (3625 failed checks).
 
 The offset row is met on the schematic at every corner (1.21, 1.79 and 2.37 mV at tt, ss_cold and ff_hot, `signoff sim signoff/skiaz.toml offset` at commit b6c1597 before the core was drawn, and 1.71 mV at ss_cold with the present bias, the same command with `--schematic` on this design), and the extracted core misses it at ss_cold. Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the extracted wiring on the stage outputs lowers (doc/attempts/offset.md). The ripple stretch row makes one wrong decision at ss_cold, vref 0.9 V: the +5 mV decision after a 0.3 V level, which the fast bench decides right without ripple. The noise figure is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
 
@@ -193,21 +193,23 @@ The extracted wiring is far above the schematic's former estimates (61 fF on f, 
 
 ## CPU time
 
-CPU seconds of every ngspice run, written by the deck itself from /proc at the end of its .control block, in the same run at commit efc595b. signoff ran up to eight simulations at a time on eight cores. No run was timed alone.
+CPU seconds of every ngspice run, written by the deck itself from /proc at the end of its .control block (the model bench prints the sum of its own runs), in the same run at commit 4404407. That run gave signoff twelve workers on eight cores, which raised the CPU time of every run by about a third against the run at efc595b with eight; signoff now runs with its default of one worker a core. No run was timed alone.
 
 | Configuration | Bench | Runs | CPU s in all | CPU s a run, tt | CPU s a run, ss_cold | CPU s a run, ff_hot |
 |---|---|---|---|---|---|---|
-| skiaz | fast | 9 | 252 | 21.7 to 34.5 | 23.4 to 33.4 | 28.0 to 32.2 |
-| skiaz | lowpower | 9 | 1243 | 125 to 163 | 115 to 157 | 122 to 159 |
-| skiaz | late_fast | 9 | 157 | 14.8 to 18.3 | 15.6 to 18.9 | 14.9 to 20.0 |
-| skiaz | late_lowpower | 9 | 705 | 88.2 to 90.6 | 68.5 to 72.4 | 67.5 to 79.9 |
-| skiaz | offset | 90 | 7611 | 69.5 to 123 | 70.6 to 106 | 74.8 to 140 |
-| skiaz | startup | 3 | 67 | 25.4 | 20.0 | 21.8 |
-| skiaz | ripple | 9 | 189 | 20.0 to 20.1 | 21.0 to 22.9 | 20.0 to 21.9 |
-| skiaz | noise | 3 | 6 | 1.9 | 1.9 | 1.9 |
-| core | core | 9 | 185 | 20.1 to 22.4 | 18.9 to 20.3 | 18.5 to 25.7 |
+| skiaz | fast | 9 | 291 | 25.5 to 34.5 | 27.4 to 40.5 | 27.3 to 36.3 |
+| skiaz | lowpower | 9 | 1216 | 128 to 164 | 121 to 138 | 124 to 131 |
+| skiaz | late_fast | 9 | 173 | 17.5 to 18.9 | 18.9 to 23.0 | 18.4 to 19.1 |
+| skiaz | late_lowpower | 9 | 796 | 86.6 to 95.7 | 85.7 to 93.8 | 84.7 to 86.6 |
+| skiaz | offset | 90 | 8407 | 70.2 to 107 | 77.5 to 125 | 83.7 to 114 |
+| skiaz | startup | 3 | 88 | 28.4 | 26.9 | 32.5 |
+| skiaz | ripple | 9 | 246 | 23.4 to 27.1 | 25.8 to 31.8 | 26.2 to 29.9 |
+| skiaz | noise | 3 | 6 | 2.0 | 2.3 | 2.0 |
+| skiaz | model | 9 | 736 | 77.4 to 81.5 | 81.0 to 87.3 | 79.3 to 82.5 |
+| skiaz | speed_change | 3 | 512 | 166 | 187 | 160 |
+| core | core | 9 | 195 | 20.9 to 22.0 | 19.7 to 22.2 | 21.6 to 24.1 |
 
-The whole `.ci/run` took 23.8 minutes on eight cores and 175 CPU minutes, about 88 minutes on two cores. The 90 offset runs are 72 % of it. The offset stair takes 0.25 mV steps only inside ±4.5 mV and 1 mV steps out to ±8 mV, 48 cycles in place of 68.
+The logic and flow benches run no ngspice. The flow takes about 55 s and 66 CPU s, and runs twice: once before signoff for the speed-change bench's netlist and once as the flow bench. The planted faults rerun their rows: decide_typical at tt, logic_bench, and model_offset at every corner and threshold, nine more model runs. signoff gives each fault an equal share of its workers, so with eight workers the model fault's runs go two at a time. The whole `.ci/run` at 4404407 took 32.7 minutes and 224 CPU minutes, of which the faults took 3.3 minutes. The run before it, at commit 0d262b3 with eight workers and the longer stairs, took 34.0 minutes and 193 CPU minutes, of which the faults took 8.4. The offset stair now takes two lead-in cycles and 0.25 mV steps only inside ±4.5 mV, with 1.5 mV steps out to ±8 mV, 45 cycles in place of 68, and the model bench's stair without mismatch runs over ±2.5 mV only. The speed-change runs, the longest of the project's own rows, now start first among them.
 
 ## Open items
 

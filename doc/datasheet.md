@@ -50,7 +50,7 @@ The clock may run above 5 MHz only while skiaz_ctrl's `speed` reads 1. To enter 
 
 ## Electrical characteristics
 
-Unless a row says otherwise, the figures come from the extracted core in `.ci/run` at commit 85c1333 (`signoff run signoff/skiaz.toml`), and a row taken at the three thresholds gives its worst over vref = 0.3, 0.9 and 1.4 V. Each corner's figure is its worst over the thresholds, min and max are over the three corners, and typ is tt.
+Unless a row says otherwise, the figures come from the extracted core in `.ci/run` at commit 4404407 (`signoff run signoff/skiaz.toml`), and a row taken at the three thresholds gives its worst over vref = 0.3, 0.9 and 1.4 V. Each corner's figure is its worst over the thresholds, min and max are over the three corners, and typ is tt.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Unless a row says otherwise, the figures come from the extracted core in `.ci/ru
 | Decisions that valid masks after a change of speed | skiaz_ctrl | 1 | 1 | 1 | decisions | |
 | Model offset against the transistors | without mismatch, both read on the offset stair | 0.25 (tt, ff_hot) | 0.25 | 0.50 (ss_cold, vref 1.4 V) | mV | 0.5 |
 
-The setup and hold times come from `signoff sim benches/blocks/timing.toml inp_timing` (benches/blocks/timing.md), which moves every level of the decision sequence in time, within 0.5 ns (setup) and 0.2 ns (hold) of the true figure. The speed-change figures come from the speed_change bench (below). The model row comes from the model bench (`signoff sim signoff/skiaz.toml model` at every corner and threshold, on the tree of commit 85c1333 with the model added), which compares the model's offset without mismatch with the transistors' offset stair without mismatch. Both are read on the same 0.25 mV stair, so the difference moves in steps of 0.25 mV, and at ss_cold with vref 1.4 V it sits on the limit. The noise row is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
+The setup and hold times come from `signoff sim benches/blocks/timing.toml inp_timing` (benches/blocks/timing.md), which moves every level of the decision sequence in time, within 0.5 ns (setup) and 0.2 ns (hold) of the true figure. The speed-change figures come from the speed_change bench (below). The model row comes from the model bench in the same run, which compares the model's offset without mismatch with the transistors' offset stair without mismatch. Both are read on the same 0.25 mV stair, so the difference moves in steps of 0.25 mV, and at ss_cold with vref 1.4 V it sits on the limit. The noise row is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
 
 Supply current against mode, from the same run:
 
@@ -134,7 +134,7 @@ These come from `make model` (`signoff sim signoff/skiaz.toml model --corner tt,
 
 ## Logic
 
-skiaz_ctrl is synthesizable SystemVerilog (rtl/skiaz_ctrl.sv) taken through the stock OpenROAD flow on sky130hd into 27 cells on a 60 × 60 µm die. The figures come from `signoff sim signoff/skiaz.toml logic flow --corner tt` on the tree of commit 137ef5a.
+skiaz_ctrl is synthesizable SystemVerilog (rtl/skiaz_ctrl.sv) taken through the stock OpenROAD flow on sky130hd into 27 cells on a 60 × 60 µm die. The figures come from the logic and flow benches of the same `.ci/run` at commit 4404407.
 
 | Figure | Value | Limit |
 |---|---|---|
