@@ -2,6 +2,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/skiaz.toml
 # every configuration in signoff/, each including its locked limits
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# configurations whose benches include skiaz_ctrl's routed netlist
+CTRL_CONFIGS := signoff/skiaz.toml
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 FAST_RUN := build/signoff/skiaz.sim.fast/spec/fast/tt_vref_0.9
@@ -67,11 +69,16 @@ test: pytest signoff
 pytest: $(VENV)/bin/activate
 	$(PYTHON) -m pytest -q tests
 
-signoff: decks layout ctrl
+# the flow for skiaz_ctrl's netlist runs beside the configurations that do not simulate it
+signoff: decks layout
 	mkdir -p build
 	status=0; \
+	$(MAKE) --no-print-directory ctrl > build/ctrl.log 2>&1 & ctrl=$$!; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
+	    case " $(CTRL_CONFIGS) " in *" $$config "*) \
+	        wait $$ctrl || status=1; cat build/ctrl.log;; \
+	    esac; \
 	    $(SIGNOFF) run $$config > build/signoff_$$name.log 2>&1 || status=1; \
 	    cat build/signoff_$$name.log; \
 	    tail -n 1 build/signoff_$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \

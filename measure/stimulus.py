@@ -28,10 +28,10 @@ LATE_LEVELS = [
     5.0, -5.0,
 ]
 
-# 0.25 mV steps inside +-4.5 mV, 1.5 mV steps out to +-8 mV
+# 0.25 mV steps inside +-4 mV, 2 mV steps out to +-8 mV
 STAIR_LEAD_IN = 2
-STAIR_LEVELS = ([-8.0] * STAIR_LEAD_IN + [-8.0, -6.5, -5.0]
-                + [-4.5 + 0.25 * i for i in range(37)] + [5.0, 6.5, 8.0])
+STAIR_LEVELS = ([-8.0] * STAIR_LEAD_IN + [-8.0, -6.0]
+                + [-4.0 + 0.25 * i for i in range(33)] + [6.0, 8.0])
 
 # the model bench's stair has no mismatch, so its edge lies near zero
 MODEL_STAIR_LEVELS = [-2.5] * STAIR_LEAD_IN + [-2.5 + 0.25 * i for i in range(21)]
@@ -76,7 +76,7 @@ BENCHES = {
     # the first decision follows the decks' far start, so like the two unjudged cycles of
     # the decision benches it is a warm-up, and two lead-in levels are judged
     "offset": {
-        "period_ns": 20.0, "stop_ns": 904.0, "levels": STAIR_LEVELS,
+        "period_ns": 20.0, "stop_ns": 784.0, "levels": STAIR_LEVELS,
         "judged": list(range(2, len(STAIR_LEVELS) + 1)),
     },
     "model_stair": {

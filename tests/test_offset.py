@@ -15,7 +15,7 @@ def record_offset(**options):
     return offset.offset_mv(time, waves["out"], edges, VDD)
 
 
-@pytest.mark.parametrize("threshold, edge", [(-2.1, -2.125), (1.9, 1.875), (5.3, 5.75), (-6.8, -7.25)])
+@pytest.mark.parametrize("threshold, edge", [(-2.1, -2.125), (1.9, 1.875), (5.3, 5.0), (-6.8, -7.0)])
 def test_clean_stair_gives_the_edge_exactly(threshold, edge):
     assert record_offset(threshold_mv=threshold) == edge
 

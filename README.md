@@ -155,7 +155,7 @@ Records that are too long for CI are make targets, and their results are recorde
 | fast | benches/fast.sp | fast mode, 50 MHz | errors, delay_ns, idd_ma, settle_ratio, overshoot_pct, strobe_cm_min_v, strobe_cm_max_v and unjudged strobe, vref and closing-distance figures |
 | lowpower | benches/lowpower.sp | low power, 5 MHz | errors, idd_ua, settle_ratio, overshoot_pct, strobe common mode and the unjudged figures |
 | late_fast, late_lowpower | benches/late_*.sp | far level when `in` closes, near level 8 ns (fast) or 20 ns (low power) before the edge | errors |
-| offset | benches/offset.sp | fast mode, two lead-in cycles, then a stair from vref - 8 mV to vref + 8 mV, 0.25 mV a cycle inside ±4.5 mV and 1.5 mV a cycle beyond, 30 mismatch samples | offset_mv |
+| offset | benches/offset.sp | fast mode, two lead-in cycles, then a stair from vref - 8 mV to vref + 8 mV, 0.25 mV a cycle inside ±4 mV and 2 mV a cycle beyond, 30 mismatch samples | offset_mv |
 | startup | benches/startup.sp | supply ramp from zero in 100 ns, inp alternating vref ± 5 mV | cycles |
 | noise | benches/noise.sp | .noise at the auto-zero point | noise_uv (an estimate) |
 | ripple | benches/ripple.sp | fast mode with 50 mV of 10 MHz on the supply | errors |
@@ -209,7 +209,7 @@ CPU seconds of every ngspice run, written by the deck itself from /proc at the e
 | skiaz | speed_change | 3 | 512 | 166 | 187 | 160 |
 | core | core | 9 | 195 | 20.9 to 22.0 | 19.7 to 22.2 | 21.6 to 24.1 |
 
-The logic and flow benches run no ngspice. The flow takes about 55 s and 66 CPU s, and runs twice: once before signoff for the speed-change bench's netlist and once as the flow bench. The planted faults rerun their rows: decide_typical at tt, logic_bench, and model_offset at every corner and threshold, nine more model runs. signoff gives each fault an equal share of its workers, so with eight workers the model fault's runs go two at a time. The whole `.ci/run` at 4404407 took 32.7 minutes and 224 CPU minutes, of which the faults took 3.3 minutes. The run before it, at commit 0d262b3 with eight workers and the longer stairs, took 34.0 minutes and 193 CPU minutes, of which the faults took 8.4. The offset stair now takes two lead-in cycles and 0.25 mV steps only inside ±4.5 mV, with 1.5 mV steps out to ±8 mV, 45 cycles in place of 68, and the model bench's stair without mismatch runs over ±2.5 mV only. The speed-change runs, the longest of the project's own rows, now start first among them.
+The logic and flow benches run no ngspice. The flow takes about 55 s and 66 CPU s, and runs twice: once before signoff for the speed-change bench's netlist and once as the flow bench. The planted faults rerun their rows: decide_typical at tt, logic_bench, and model_offset at every corner and threshold, nine more model runs. signoff gives each fault an equal share of its workers, so with eight workers the model fault's runs go two at a time. The whole `.ci/run` at 4404407 took 32.7 minutes and 224 CPU minutes, of which the faults took 3.3 minutes. The run before it, at commit 0d262b3 with eight workers and the longer stairs, took 34.0 minutes and 193 CPU minutes, of which the faults took 8.4. The offset stair at 4404407 took two lead-in cycles and 0.25 mV steps inside ±4.5 mV, with 1.5 mV steps out to ±8 mV (45 cycles in place of 68), and the model bench's stair without mismatch runs over ±2.5 mV only. A run at bb3695e, with one worker a core and the speed-change runs first among the project's own rows, took 30.4 minutes, of which the faults took 5.2. The offset stair has since been cut to 0.25 mV steps inside ±4 mV and 2 mV steps beyond (39 cycles), and the flow for the speed-change netlist runs beside signoff/core.toml.
 
 ## Open items
 
