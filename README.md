@@ -79,7 +79,7 @@ In low-power mode az2 opens 4.87 ns after the falling edge at tt (9.30 ns at ss_
 
 ## Results
 
-Every figure below comes from one `make test` (pytest, then `signoff run` on signoff/core.toml and signoff/skiaz.toml), run by `.ci/run` in a clean clone at commit 4404407. In signoff/skiaz.toml the core is the extracted layout and the clock generator, latch, SR latch and register are schematics with estimated wire loads. Rows with three vrefs give the worst of vref 0.3, 0.9 and 1.4 V at each corner. Met means met at every corner run.
+Every figure below comes from one `make test` (pytest, then `signoff run` on signoff/core.toml and signoff/skiaz.toml), run by `.ci/run` in a clean clone at commit 9d8a233. In signoff/skiaz.toml the core is the extracted layout and the clock generator, latch, SR latch and register are schematics with estimated wire loads. Rows with three vrefs give the worst of vref 0.3, 0.9 and 1.4 V at each corner. Met means met at every corner run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Every figure below comes from one `make test` (pytest, then `signoff run` on sig
 | decide_fast: wrong decisions, fast mode | 0 | 0 | 0 | 0 | met |
 | decide_lowpower: wrong decisions, low power | 0 | 0 | 0 | 0 | met |
 | delay: clock edge to valid output (ns) | 2 | 0.83 | 1.51 | 0.69 | met |
-| offset: \|mean\| + 3 sigma, 30 samples, vref 0.9 V (mV) | 3 | 1.19 | 5.34 | 2.25 | pending |
+| offset: \|mean\| + 3 sigma, 30 samples, vref 0.9 V (mV) | 3 | 1.19 | 5.31 | 2.16 | pending |
 | idd_fast (mA) | 1.4 | 1.24 | | | met |
 | idd_lowpower (uA) | 400 | 326 | | | met |
 | az_settle_fast: share of the phase | 0.8 | 0.68 | 0.95 | 0.55 | pending |
@@ -193,23 +193,23 @@ The extracted wiring is far above the schematic's former estimates (61 fF on f, 
 
 ## CPU time
 
-CPU seconds of every ngspice run, written by the deck itself from /proc at the end of its .control block (the model bench prints the sum of its own runs), in the same run at commit 4404407. That run gave signoff twelve workers on eight cores, which raised the CPU time of every run by about a third against the run at efc595b with eight; signoff now runs with its default of one worker a core. No run was timed alone.
+CPU seconds of every ngspice run, written by the deck itself from /proc at the end of its .control block (the model bench prints the sum of its own runs), in the same run at commit 9d8a233. signoff ran one simulation a core on eight cores. No run was timed alone.
 
 | Configuration | Bench | Runs | CPU s in all | CPU s a run, tt | CPU s a run, ss_cold | CPU s a run, ff_hot |
 |---|---|---|---|---|---|---|
-| skiaz | fast | 9 | 291 | 25.5 to 34.5 | 27.4 to 40.5 | 27.3 to 36.3 |
-| skiaz | lowpower | 9 | 1216 | 128 to 164 | 121 to 138 | 124 to 131 |
-| skiaz | late_fast | 9 | 173 | 17.5 to 18.9 | 18.9 to 23.0 | 18.4 to 19.1 |
-| skiaz | late_lowpower | 9 | 796 | 86.6 to 95.7 | 85.7 to 93.8 | 84.7 to 86.6 |
-| skiaz | offset | 90 | 8407 | 70.2 to 107 | 77.5 to 125 | 83.7 to 114 |
-| skiaz | startup | 3 | 88 | 28.4 | 26.9 | 32.5 |
-| skiaz | ripple | 9 | 246 | 23.4 to 27.1 | 25.8 to 31.8 | 26.2 to 29.9 |
-| skiaz | noise | 3 | 6 | 2.0 | 2.3 | 2.0 |
-| skiaz | model | 9 | 736 | 77.4 to 81.5 | 81.0 to 87.3 | 79.3 to 82.5 |
-| skiaz | speed_change | 3 | 512 | 166 | 187 | 160 |
-| core | core | 9 | 195 | 20.9 to 22.0 | 19.7 to 22.2 | 21.6 to 24.1 |
+| skiaz | fast | 9 | 207 | 21.4 to 25.9 | 21.1 to 24.3 | 21.3 to 24.4 |
+| skiaz | lowpower | 9 | 1023 | 109 to 118 | 109 to 133 | 105 to 118 |
+| skiaz | late_fast | 9 | 145 | 15.2 to 18.5 | 14.1 to 15.9 | 15.2 to 19.3 |
+| skiaz | late_lowpower | 9 | 721 | 76.3 to 86.2 | 75.7 to 95.0 | 76.6 to 78.4 |
+| skiaz | offset | 90 | 6269 | 55.8 to 79.8 | 62.5 to 76.6 | 64.8 to 97.1 |
+| skiaz | startup | 3 | 83 | 27.4 | 22.7 | 33.2 |
+| skiaz | ripple | 9 | 189 | 20.6 to 21.5 | 19.9 to 20.9 | 20.9 to 22.4 |
+| skiaz | noise | 3 | 6 | 2.0 | 1.9 | 1.9 |
+| skiaz | model | 9 | 653 | 66.8 to 80.3 | 71.0 to 78.0 | 69.3 to 73.9 |
+| skiaz | speed_change | 3 | 550 | 170 | 197 | 183 |
+| core | core | 9 | 210 | 22.8 to 25.2 | 22.7 to 22.9 | 21.2 to 25.1 |
 
-The logic and flow benches run no ngspice. The flow takes about 55 s and 66 CPU s, and runs twice: once before signoff for the speed-change bench's netlist and once as the flow bench. The planted faults rerun their rows: decide_typical at tt, logic_bench, and model_offset at every corner and threshold, nine more model runs. signoff gives each fault an equal share of its workers, so with eight workers the model fault's runs go two at a time. The whole `.ci/run` at 4404407 took 32.7 minutes and 224 CPU minutes, of which the faults took 3.3 minutes. The run before it, at commit 0d262b3 with eight workers and the longer stairs, took 34.0 minutes and 193 CPU minutes, of which the faults took 8.4. The offset stair at 4404407 took two lead-in cycles and 0.25 mV steps inside ±4.5 mV, with 1.5 mV steps out to ±8 mV (45 cycles in place of 68), and the model bench's stair without mismatch runs over ±2.5 mV only. A run at bb3695e, with one worker a core and the speed-change runs first among the project's own rows, took 30.4 minutes, of which the faults took 5.2. The offset stair has since been cut to 0.25 mV steps inside ±4 mV and 2 mV steps beyond (39 cycles), and the flow for the speed-change netlist runs beside signoff/core.toml.
+The logic and flow benches run no ngspice. The flow takes about 55 s and 66 CPU s alone, and runs twice: once beside signoff/core.toml for the speed-change bench's netlist and once as the flow bench. The planted faults rerun their rows: decide_typical at tt, logic_bench, and model_offset at every corner and threshold, nine more model runs. signoff gives each fault an equal share of its workers, so the model fault's runs go two at a time and the faults take about 5.5 minutes. The whole `.ci/run` took 28.3 minutes and 180 CPU minutes, about 90 minutes on two cores. The 90 offset runs are 58 % of it. To keep CI under 30 minutes the offset stair takes two lead-in cycles, 0.25 mV steps inside ±4 mV and 2 mV steps out to ±8 mV (39 cycles in place of 68), and the model bench's stair without mismatch runs over ±2.5 mV only. The speed-change row comes first among the project's own rows, since signoff starts runs in the order of the rows. A run with twelve signoff workers on the eight cores (commit 4404407) raised every run's CPU time by about a third and took longer, so signoff keeps one worker a core.
 
 ## Open items
 

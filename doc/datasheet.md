@@ -50,14 +50,14 @@ The clock may run above 5 MHz only while skiaz_ctrl's `speed` reads 1. To enter 
 
 ## Electrical characteristics
 
-Unless a row says otherwise, the figures come from the extracted core in `.ci/run` at commit 4404407 (`signoff run signoff/skiaz.toml`), and a row taken at the three thresholds gives its worst over vref = 0.3, 0.9 and 1.4 V. Each corner's figure is its worst over the thresholds, min and max are over the three corners, and typ is tt.
+Unless a row says otherwise, the figures come from the extracted core in `.ci/run` at commit 9d8a233 (`signoff run signoff/skiaz.toml`), and a row taken at the three thresholds gives its worst over vref = 0.3, 0.9 and 1.4 V. Each corner's figure is its worst over the thresholds, min and max are over the three corners, and typ is tt.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
 | Wrong decisions, fast mode | ±5 mV after a full-range step, 50 MS/s | 0 | 0 | 0 | | 0 |
 | Wrong decisions, low-power mode | ±5 mV after a full-range step, 5 MS/s | 0 | 0 | 0 | | 0 |
 | Clock edge to out | fast mode, 5 mV overdrive | 0.69 (ff_hot) | 0.83 | 1.51 (ss_cold) | ns | 2 |
-| Residual offset, \|mean\| + 3 sigma | fast mode, vref 0.9 V, 30 mismatch samples | 1.19 (tt) | 1.19 | 5.34 (ss_cold) | mV | 3, missed at ss_cold |
+| Residual offset, \|mean\| + 3 sigma | fast mode, vref 0.9 V, 30 mismatch samples | 1.19 (tt) | 1.19 | 5.31 (ss_cold) | mV | 3, missed at ss_cold |
 | Residual offset on the schematic | the same, ss_cold, `--schematic` | | | 1.71 | mV | |
 | Supply current, fast mode | 50 MS/s | 0.33 (ss_cold) | 1.24 | 2.39 (ff_hot) | mA | 1.4 at tt |
 | Supply current, low-power mode | 5 MS/s | 90.9 (ss_cold) | 326 | 625 (ff_hot) | µA | 400 at tt |
@@ -134,7 +134,7 @@ These come from `make model` (`signoff sim signoff/skiaz.toml model --corner tt,
 
 ## Logic
 
-skiaz_ctrl is synthesizable SystemVerilog (rtl/skiaz_ctrl.sv) taken through the stock OpenROAD flow on sky130hd into 27 cells on a 60 × 60 µm die. The figures come from the logic and flow benches of the same `.ci/run` at commit 4404407.
+skiaz_ctrl is synthesizable SystemVerilog (rtl/skiaz_ctrl.sv) taken through the stock OpenROAD flow on sky130hd into 27 cells on a 60 × 60 µm die. The figures come from the logic and flow benches of the same `.ci/run` at commit 9d8a233.
 
 | Figure | Value | Limit |
 |---|---|---|
