@@ -42,9 +42,11 @@ logic:
 	python3 scripts/logic_bench.py
 
 # skiaz_ctrl through the stock flow, then its routed netlist as kit cells for ngspice
+CTRL_BUILD = env -u SIGNOFF_DIR python3 scripts/flow.py && \
+    python3 scripts/routed_spice.py build/ctrl/results/sky130hd/skiaz_ctrl/base/6_final.v build/ctrl/skiaz_ctrl.spice
+
 ctrl:
-	env -u SIGNOFF_DIR python3 scripts/flow.py
-	python3 scripts/routed_spice.py build/ctrl/results/sky130hd/skiaz_ctrl/base/6_final.v build/ctrl/skiaz_ctrl.spice
+	$(CTRL_BUILD)
 
 # transition curves and aliasing sweeps from the model at each corner, outside CI
 model: $(VENV)/bin/activate layout
@@ -69,11 +71,12 @@ test: pytest signoff
 pytest: $(VENV)/bin/activate
 	$(PYTHON) -m pytest -q tests
 
-# the flow for skiaz_ctrl's netlist runs beside the configurations that do not simulate it
+# the flow for skiaz_ctrl's netlist runs beside the configurations that do not simulate it; it is
+# not a recursive make, which would run this whole recipe even under make -n
 signoff: decks layout
 	mkdir -p build
 	status=0; \
-	$(MAKE) --no-print-directory ctrl > build/ctrl.log 2>&1 & ctrl=$$!; \
+	( $(CTRL_BUILD) ) > build/ctrl.log 2>&1 & ctrl=$$!; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    case " $(CTRL_CONFIGS) " in *" $$config "*) \

@@ -74,7 +74,7 @@ BENCHES = {
         "judged": list(range(3, 9)),
     },
     # the first decision follows the decks' far start, so like the two unjudged cycles of
-    # the decision benches it is a warm-up, and two lead-in levels are judged
+    # the decision benches it is a warm-up, and one lead-in level is judged
     "offset": {
         "period_ns": 20.0, "stop_ns": 784.0, "levels": STAIR_LEVELS,
         "judged": list(range(2, len(STAIR_LEVELS) + 1)),
