@@ -43,7 +43,7 @@ xreg regd rclk regq vddb 0 skiaz_dff
 .tran 0.1n {5*period+1n}
 
 .control
-save v(clk) v(in) v(inb) v(lclk) v(ref) v(refb) v(az1) v(az1b) v(az2) v(az2b) v(eq1) v(eq2) v(rclk) v(vddb) vsup#branch
+save v(xdut.bcb) v(clk) v(in) v(inb) v(lclk) v(ref) v(refb) v(az1) v(az1b) v(az2) v(az2b) v(eq1) v(eq2) v(rclk) v(vddb) vsup#branch
 run
 * phases for the datasheet's timing diagram
 write clkgen.raw v(clk) v(in) v(ref) v(lclk) v(az1) v(az2) v(eq1) v(eq2) v(rclk)
@@ -67,6 +67,7 @@ meas tran t_az1b_r when v(az1b)=$&vh fall=1 td=$&rise_from
 meas tran t_az2_r when v(az2)=$&vh rise=1 td=$&rise_from
 meas tran t_az2b_r when v(az2b)=$&vh fall=1 td=$&rise_from
 meas tran t_rclk_r when v(rclk)=$&vh fall=1 td=$&rise_from
+meas tran t_boost_r when v(xdut.bcb)=$&vh fall=1 td=$&rise_from
 meas tran g_in_r when v(in)=$&vl fall=1 td=$&rise_from
 meas tran g_ref_r when v(ref)=$&vl rise=1 td=$&rise_from
 
@@ -94,6 +95,9 @@ let lclk_fall_ns = (t_lclkf_r - tr)*1e9
 let az1_close_ns = (t_az1_r - tr)*1e9
 let az2_close_ns = (t_az2_r - tr)*1e9
 let rclk_fall_ns = (t_rclk_r - tr)*1e9
+let boost_close_ns = (t_boost_r - tr)*1e9
+let boost_to_az1_ns = (t_az1_r - t_boost_r)*1e9
+let ref_to_az1_ns = (t_az1_r - t_ref_r)*1e9
 let az1_open_ns = (t_az1_f - tf)*1e9
 let az2_open_ns = (t_az2_f - tf)*1e9
 let ref_open_ns = (t_ref_f - tf)*1e9
@@ -154,6 +158,9 @@ echo "lclk_fall_ns = $&lclk_fall_ns"
 echo "az1_close_ns = $&az1_close_ns"
 echo "az2_close_ns = $&az2_close_ns"
 echo "rclk_fall_ns = $&rclk_fall_ns"
+echo "boost_close_ns = $&boost_close_ns"
+echo "boost_to_az1_ns = $&boost_to_az1_ns"
+echo "ref_to_az1_ns = $&ref_to_az1_ns"
 echo "az1_open_ns = $&az1_open_ns"
 echo "az2_open_ns = $&az2_open_ns"
 echo "ref_open_ns = $&ref_open_ns"
