@@ -19,16 +19,16 @@ STAGE_NODES = {
 CLOSE_NODES = {"az1": ("a1s", "a1r"), "az2": ("a2s", "a2r")}
 
 
-GATE_BAND = 0.005
+GATE_BAND = 0.002
 
 
 def phases(time, az, vdd, azb=None):
     """Complete auto-zero phases, from the short's closing edge to the last point before it starts to open.
 
-    The gate's driver lifts the gate by a few tens of mV through its own input edge just
-    before pulling it down, and that already moves the loop nodes, so the phase ends at
-    the last point of the record at which the gate is still within 0.5 % of vdd of its
-    level in the phase. The complement gate azb, where given, ends the phase the same way
+    The gate's driver lifts the gate by a few mV to a few tens of mV through its own input
+    edge just before pulling it down, and that already moves the loop nodes, so the phase
+    ends at the last point of the record at which the gate is still within 0.2 % of vdd of
+    its level in the phase. The complement gate azb, where given, ends the phase the same way
     when it moves first.
     """
     rises = crossings(time, az, vdd / 2)
@@ -110,25 +110,29 @@ def overshoot(time, values, start, end):
     return 100 * returned / beyond
 
 
-def judged_windows(time, record, vdd):
+def judged_windows(time, record, vdd, after=None):
     """Stage 1's phases whole, stage 2's split at the end of any stage 1 phase inside them.
 
     Stage 2 settles once after az2 closes and again after az1 opens, so each part is judged
-    alone. The split uses az1's phase end, before its driver lifts the gate.
+    alone. The split uses az1's phase end, before its driver lifts the gate. Phases that close
+    before after (ns) belong to the lead-in cycles and are left out.
     """
     stage1 = phases(time, record["az1"], vdd, record["az1b"])
     splits = [end for _, end in stage1]
-    windows = {"az1": stage1, "az2": []}
+    first = -np.inf if after is None else after
+    windows = {"az1": [phase for phase in stage1 if phase[0] >= first], "az2": []}
     for start, end in phases(time, record["az2"], vdd, record["az2b"]):
+        if start < first:
+            continue
         bounds = [start] + [split for split in splits if start < split < end] + [end]
         windows["az2"] += list(zip(bounds[:-1], bounds[1:]))
     return windows
 
 
-def loop_figures(time, record, vdd):
-    """Largest settle_ratio and overshoot_pct over every window and node, overshoot None if none qualifies."""
+def loop_figures(time, record, vdd, after=None):
+    """Largest settle_ratio and overshoot_pct over every judged window and node, overshoot None if none qualifies."""
     ratios, overshoots = [], []
-    windows = judged_windows(time, record, vdd)
+    windows = judged_windows(time, record, vdd, after)
     for switch, nodes in STAGE_NODES.items():
         for start, end in windows[switch]:
             for node in nodes:
@@ -177,25 +181,44 @@ def vref_error_mv(time, record, vdd):
     return 1e3 * errors[np.argmax(np.abs(errors))]
 
 
-def close_distance_mv(time, record, vdd, switch):
+def close_distance_mv(time, record, vdd, switch, after):
     """Largest distance of a stage pair's input difference from its end-of-phase value as its short closes.
 
-    The first phase starts from the deck's initial state and is left out.
+    Phases that close before after (ns) belong to the lead-in cycles and are left out.
     """
     signal, reference = CLOSE_NODES[switch]
     difference = record[signal] - record[reference]
     distances = []
-    for start, end in phases(time, record[switch], vdd, record[switch + "b"])[1:]:
+    for start, end in phases(time, record[switch], vdd, record[switch + "b"]):
+        if start < after:
+            continue
         values = np.interp([start, end], time, difference)
         distances.append(abs(values[0] - values[1]))
     if not distances:
-        raise MeasureError("%s has a single complete phase" % switch)
+        raise MeasureError("%s has no complete phase after %.2f ns" % (switch, after))
     return 1e3 * max(distances)
+
+
+def check_closings(time, record, edges, vdd):
+    """Every whole clock cycle closes az1 and az2 exactly once each."""
+    for switch in CLOSE_NODES:
+        closings = crossings(time, record[switch], vdd / 2)
+        for begin, end in zip(edges[:-1], edges[1:]):
+            count = np.count_nonzero((closings >= begin) & (closings < end))
+            if count != 1:
+                raise MeasureError("%s closes %d times in the cycle from %.2f ns" % (switch, count, begin))
+
+
+def first_judged_ns(edges, bench):
+    """Rising edge of the cycle whose auto-zero phase prepares the first judged decision."""
+    return edges[stimulus.BENCHES[bench]["judged"][0] - 1]
 
 
 def extras(time, record, edges, bench, vref, vdd):
     figures = strobe_figures(time, record, edges, bench, vref, vdd)
     figures["vref_error_mv"] = vref_error_mv(time, record, vdd)
-    figures["a1_close_mv"] = close_distance_mv(time, record, vdd, "az1")
-    figures["a2_close_mv"] = close_distance_mv(time, record, vdd, "az2")
+    check_closings(time, record, edges, vdd)
+    after = first_judged_ns(edges, bench)
+    figures["a1_close_mv"] = close_distance_mv(time, record, vdd, "az1", after)
+    figures["a2_close_mv"] = close_distance_mv(time, record, vdd, "az2", after)
     return figures

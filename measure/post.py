@@ -71,7 +71,7 @@ def measure(bench, run_dir, vdd, vref):
     first, last = stimulus.BENCHES[bench]["idd_edges"]
     figures[name] = scale * supply.mean_current(time, record["idd"], edges[first], edges[last])
 
-    settle, ringing = autozero.loop_figures(time, record, vdd)
+    settle, ringing = autozero.loop_figures(time, record, vdd, autozero.first_judged_ns(edges, bench))
     figures["settle_ratio"] = settle
     if ringing is not None:
         figures["overshoot_pct"] = ringing

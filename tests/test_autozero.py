@@ -46,6 +46,26 @@ def test_phase_ends_before_the_drivers_lift_of_the_gate():
     assert end == pytest.approx(first_fall - 0.1, abs=STEP * 1.01)
 
 
+def test_small_lift_at_the_last_point_is_not_settling():
+    # a lift of 0.45 % of vdd on the last point before the fall, which moves y2r by 1.1 mV
+    waves = quiet_record()
+    time = waves["time"]
+    lifted = waves["az2"].copy()
+    falls = [end for _, end in synthetic.phase_times("fast", synthetic.AZ2, 245.0)]
+    kick = np.zeros_like(time)
+    for fall in falls:
+        last = (time > fall - 0.015) & (time < fall + 0.005)
+        lifted[last] += 0.0045 * VDD
+        kick[last] = 1.1e-3
+    waves["az2"] = lifted
+    waves["y2r"] = waves["y2r"] + kick
+    settle, _ = autozero.loop_figures(time, waves, VDD)
+    assert settle == pytest.approx(0.0, abs=1e-9)
+
+    phases = autozero.phases(time, lifted, VDD, waves["az2b"])
+    assert phases[0][1] == pytest.approx(falls[0] - 0.02, abs=STEP * 1.01)
+
+
 def test_phase_that_never_closes_fully_is_refused():
     waves = quiet_record()
     with pytest.raises(MeasureError, match="0.98 vdd"):
@@ -150,6 +170,32 @@ def test_the_shorts_own_opening_edge_is_not_settling():
     settle, _ = autozero.loop_figures(time, waves, VDD)
     start, end = phases[0]
     assert settle == pytest.approx(synthetic.TAU_NS * np.log(0.3 / 1e-3) / (end - start), rel=0.02)
+
+
+@pytest.mark.parametrize("late", [1, 2])
+def test_lead_in_phase_that_settles_late_is_left_out(late):
+    waves = quiet_record()
+    time = waves["time"]
+    phases = stage1_phases()
+    taus = [0.2] * len(phases)
+    taus[late] = 2.0
+    node = np.full_like(time, TRIP)
+    for (start, end), tau in zip(phases, taus):
+        inside = (time >= start) & (time <= end)
+        node[inside] += 0.3 * np.exp(-(time[inside] - start) / tau)
+    waves["a1s"] = node
+    after = autozero.first_judged_ns(synthetic.edges("fast"), "fast")
+    settle, _ = autozero.loop_figures(time, waves, VDD, after)
+    whole, _ = autozero.loop_figures(time, waves, VDD)
+
+    start, end = phases[late]
+    slow = -2.0 * np.log(1e-3 / 0.3 + np.exp(-(end - start) / 2.0)) / (end - start)
+    assert whole == pytest.approx(slow, rel=0.02)
+    if late == 1:
+        quick = 0.2 * np.log(0.3 / 1e-3) / (end - start)
+        assert settle == pytest.approx(quick, rel=0.05)
+    else:
+        assert settle == pytest.approx(slow, rel=0.02)
 
 
 @pytest.mark.parametrize("tau, step", [(0.5, 0.3), (1.0, 0.3), (0.5, -0.8)])
@@ -332,12 +378,45 @@ def test_vref_error_keeps_its_sign(errors, worst):
     assert autozero.vref_error_mv(waves["time"], waves, VDD) == pytest.approx(worst, abs=1e-6)
 
 
-@pytest.mark.parametrize("worst", [1, 11])
+def judged_from(edges):
+    return autozero.first_judged_ns(edges, "fast")
+
+
+@pytest.mark.parametrize("worst", [2, 11])
 def test_close_distance_worst_first_or_last(worst):
     holds = [0.0] + [TRIP + 0.02] * 13
     holds[worst] = TRIP - 0.05
-    waves, _ = full_record(az1_holds=holds)
-    assert autozero.close_distance_mv(waves["time"], waves, VDD, "az1") == pytest.approx(50.0, abs=0.01)
+    waves, edges = full_record(az1_holds=holds)
+    distance = autozero.close_distance_mv(waves["time"], waves, VDD, "az1", judged_from(edges))
+    assert distance == pytest.approx(50.0, abs=0.01)
+
+
+def test_close_distance_leaves_out_the_lead_in_cycles():
+    holds = [0.0] + [TRIP + 0.02] * 13
+    holds[1] = TRIP - 0.3
+    waves, edges = full_record(az1_holds=holds)
+    after = judged_from(edges)
+    assert after == pytest.approx(edges[2])
+    assert autozero.close_distance_mv(waves["time"], waves, VDD, "az1", after) == pytest.approx(20.0, abs=0.01)
+    assert autozero.close_distance_mv(waves["time"], waves, VDD, "az1", edges[1]) == pytest.approx(300.0, abs=0.01)
+
+
+@pytest.mark.parametrize("switch", ["az1", "az2"])
+def test_cycle_with_a_second_or_no_closing_is_refused(switch):
+    waves, edges = full_record()
+    autozero.check_closings(waves["time"], waves, edges, VDD)
+    time = waves["time"]
+
+    doubled = dict(waves)
+    glitch = (time > edges[5] + 4.0) & (time < edges[5] + 4.5)
+    doubled[switch] = np.where(glitch, 0.0, waves[switch])
+    with pytest.raises(MeasureError, match="%s closes 2 times" % switch):
+        autozero.check_closings(time, doubled, edges, VDD)
+
+    missing = dict(waves)
+    missing[switch] = np.where((time > edges[7]) & (time < edges[8]), 0.0, waves[switch])
+    with pytest.raises(MeasureError, match="%s closes 0 times" % switch):
+        autozero.check_closings(time, missing, edges, VDD)
 
 
 def test_overshoot_counts_only_after_the_largest_excursion():
@@ -350,17 +429,17 @@ def test_overshoot_counts_only_after_the_largest_excursion():
 
 
 def test_close_distance_ignores_what_both_halves_share():
-    waves, _ = full_record()
+    waves, edges = full_record()
     common = np.where(waves["az1"] > VDD / 2, 0.0, 0.3)
     waves["a1s"] = waves["a1s"] + common
     waves["a1r"] = waves["a1r"] + common
-    assert autozero.close_distance_mv(waves["time"], waves, VDD, "az1") == pytest.approx(20.0, abs=0.01)
+    assert autozero.close_distance_mv(waves["time"], waves, VDD, "az1", judged_from(edges)) == pytest.approx(20.0, abs=0.01)
 
 
 def test_close_distance_sees_the_reference_half_too():
-    waves, _ = full_record()
+    waves, edges = full_record()
     waves["a1s"], waves["a1r"] = waves["a1r"], waves["a1s"]
-    assert autozero.close_distance_mv(waves["time"], waves, VDD, "az1") == pytest.approx(20.0, abs=0.01)
+    assert autozero.close_distance_mv(waves["time"], waves, VDD, "az1", judged_from(edges)) == pytest.approx(20.0, abs=0.01)
 
 
 def test_phase_ends_where_the_complement_gate_moves_first():
