@@ -28,7 +28,7 @@ decks: $(VENV)/bin/activate
 	git diff --exit-code -- benches/*.sp benches/blocks/inp_timing.sp
 
 # the main job shows the figures even when a row is missed; the plot fails on a missing or broken record
-fast: decks
+fast: decks layout
 	$(SIGNOFF) sim $(CONFIG) fast --corner tt --at vref=0.9 || \
 	    echo "signoff sim exited $$?: a row above is missed or a run failed"
 
