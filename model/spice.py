@@ -8,7 +8,7 @@ from pathlib import Path
 
 from model import ModelError
 
-ECHO = re.compile(r"^model: (\w+) (\S+)\s*$")
+ECHO = re.compile(r"^(\w+): (\w+) (\S+)\s*$")
 FAILURES = ("error", "fatal", "aborted", "timestep too small", "singular matrix")
 
 
@@ -18,7 +18,13 @@ def run(deck_text, name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / ("%s.sp" % name)
     deck.write_text(deck_text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+    # ngspice reads a .spiceinit in the run folder in place of signoff's start-up file, which sets
+    # the models' compatibility mode, so none may be there
+    if (folder / ".spiceinit").exists():
+        raise ModelError("%s: a .spiceinit there would replace signoff's start-up file" % folder)
+    if os.environ.get("SIGNOFF_DIR") and not os.environ.get("SPICE_USERINIT_DIR"):
+        raise ModelError("SPICE_USERINIT_DIR is not set, so ngspice would miss signoff's start-up file")
     log = folder / ("%s.log" % name)
     before = os.times()
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
@@ -35,14 +41,14 @@ def run(deck_text, name, folder):
     return output, seconds
 
 
-def echoed(output, names, source="deck"):
-    """Values echoed as 'model: NAME VALUE'; every name must appear once and be finite."""
+def echoed(output, names, source="deck", prefix="model"):
+    """Values echoed as 'PREFIX: NAME VALUE'; every name must appear once and be finite."""
     values = {}
     for line in output.splitlines():
         match = ECHO.match(line.strip())
-        if not match:
+        if not match or match.group(1) != prefix:
             continue
-        key, text = match.groups()
+        key, text = match.groups()[1:]
         if key in values:
             raise ModelError("%s: %s echoed twice" % (source, key))
         try:
