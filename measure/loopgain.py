@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +27,9 @@ INJECTED_A = 2.0
 SOURCE_OHM = 1e3
 PIN_F = 0.5e-12
 Y2_WIRE_F = 3e-15
+
+
+Loop = namedtuple("Loop", "margin_deg crossover_hz dc_gain")
 
 
 class LoopError(MeasureError):
@@ -397,7 +401,8 @@ def measure_loops(folder):
             check, current = read_columns(Path(folder) / ("%s_current.txt" % name), ["ia"])
             if len(check) != len(frequency) or not np.allclose(check, frequency, rtol=1e-9):
                 raise LoopError("%s: the voltage and current runs have different frequencies" % name)
-            margins[name] = margin(frequency, loop_gain(voltage["vs"], voltage["va"], current["ia"]))
+            gain = loop_gain(voltage["vs"], voltage["va"], current["ia"])
+            margins[name] = Loop(*margin(frequency, gain), abs(gain[0]))
     return margins
 
 
@@ -430,10 +435,11 @@ def main(argv):
         return 1
 
     figures = dict(trips)
-    for name, (pm, crossover) in margins.items():
-        figures["pm_%s_deg" % name] = pm
-        figures["fu_%s_mhz" % name] = crossover / 1e6
-    figures["pm_min_deg"] = least(margins)[1][0]
+    for name, loop in margins.items():
+        figures["pm_%s_deg" % name] = loop.margin_deg
+        figures["fu_%s_mhz" % name] = loop.crossover_hz / 1e6
+        figures["t_%s_dc" % name] = loop.dc_gain
+    figures["pm_min_deg"] = least(margins)[1].margin_deg
     figures["ngspice_cpu_s"] = seconds
     for name, value in figures.items():
         print("%s = %.4f" % (name, value))

@@ -197,11 +197,12 @@ def test_known_loops_through_the_injection(known_run):
     for stage, resistor in ((1, True), (2, False)):
         exact = loopgain.margin(frequency, exact_ladder(frequency, resistor))
         for mode in loopgain.MODES:
-            pm, crossover = margins["stage%d_%s" % (stage, mode)]
-            assert pm == pytest.approx(exact[0], abs=0.05)
-            assert crossover == pytest.approx(exact[1], rel=2e-3)
-    assert margins["stage1_dm"][0] == pytest.approx(51.70, abs=0.05)
-    assert margins["stage2_dm"][0] == pytest.approx(37.91, abs=0.05)
+            loop = margins["stage%d_%s" % (stage, mode)]
+            assert loop.margin_deg == pytest.approx(exact[0], abs=0.05)
+            assert loop.crossover_hz == pytest.approx(exact[1], rel=2e-3)
+            assert loop.dc_gain == pytest.approx(abs(exact_ladder(np.array([1e5]), resistor)[0]), rel=1e-3)
+    assert margins["stage1_dm"].margin_deg == pytest.approx(51.70, abs=0.05)
+    assert margins["stage2_dm"].margin_deg == pytest.approx(37.91, abs=0.05)
     assert loopgain.least(margins)[0].startswith("stage2")
 
 
