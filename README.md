@@ -110,6 +110,8 @@ Every figure below comes from one `make test` (pytest, then `signoff run` on sig
 
 signoff/core.toml ends in SIGNOFF PASS: zero DRC errors, an LVS match, the extraction and core_decide on the extracted core, and its planted layout fault is caught by LVS. signoff/skiaz.toml ends in SIGNOFF OPEN with the rows marked pending above, and its three planted faults are caught: the swapped latch outputs by decide_typical (10 wrong decisions at tt), the signal half's input dummies drawn at full size by model_offset (1.5 mV at ss_cold, vref 0.9 V) and the one-flop speed synchronizer by logic_bench (3625 failed checks).
 
+The stability rows az_stability_fast and az_stability_lowpower were not part of that run. Their loop-gain benches, run alone with `signoff sim` at tt, ss_cold and ff_hot for vref 0.3, 0.9 and 1.4 V on the extracted core, give a least phase margin of 84.9 degrees in fast mode and 95.8 degrees in low power, both at ss_cold (Auto-zero loop gain, Results).
+
 The offset row is met on the schematic at every corner (1.21, 1.79 and 2.37 mV at tt, ss_cold and ff_hot, `signoff sim signoff/skiaz.toml offset` at commit b6c1597 before the core was drawn, and 1.71 mV at ss_cold with the present bias, the same command with `--schematic` on this design), and the extracted core misses it at ss_cold. Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the extracted wiring on the stage outputs lowers (doc/attempts/offset.md). The ripple stretch row makes one wrong decision at ss_cold, vref 0.9 V: the +5 mV decision after a 0.3 V level, which the fast bench decides right without ripple. The noise figure is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
 
 ## Block figures
@@ -162,6 +164,7 @@ Records that are too long for CI are make targets, and their results are recorde
 | core | benches/core_decide.sp | skiaz_core alone, fast mode, ideal phases through 200 Ohm | core.errors, the wrong signs of y2s - y2r at the strobe |
 | speed_change | benches/speed_change.sp | skiaz and skiaz_ctrl's routed netlist as kit cells; low power at 5 MHz, speed_req raised, 50 MHz from the edge that applies it, back to 5 MHz before speed_req falls | unmasked_errors (project row speed_change_masked), first_valid_up, first_valid_down, errors |
 | model | model/ | a command: block benches on the extracted core (phase times, a chain transient, small-signal and .noise runs, a latch stair), the model, then the offset deck without mismatch on a stair from vref - 2.5 mV to vref + 2.5 mV in 0.25 mV steps | offset_error_mv (model_offset), model_offset_mv, transistor_offset_mv and the model's terms and parameters |
+| loopgain_fast, loopgain_lowpower | measure/loopgain.py | a command: the extracted core with every auto-zero short moved to a break node, held in auto-zero with the far plates at vref, double injection from 100 kHz to 100 GHz into each stage's loop, differential and common mode | pm_min_deg (az_stability_fast, az_stability_lowpower), each loop's margin, crossover and low-frequency gain |
 | logic | rtl/tb, scripts/logic_bench.py | Icarus: skiaz_ctrl beside a behavioural comparator with random speed changes under the clock rule and random resets, and a reset test from unknown state | failures, unknowns |
 | flow | flow/, scripts/flow.py | the stock OpenROAD flow on sky130hd, slow and fast corners, 20 ns clock, 5 % derate | setup_slack_ns, hold_slack_ns, violations, derate_pct, period_ns |
 

@@ -81,3 +81,7 @@ The offset row, met on the schematic at every corner, reads 5.34 mV at ss_cold o
 ## Reset mask shortened by a change of speed
 
 In the first skiaz_ctrl a change of speed reloaded the valid mask with CHANGE_MASK even when more of the reset mask was left, so a speed request held through reset could raise valid before RESET_MASK captures had passed. The defaults of that version (2 and 3) could not reach it, because the earliest change comes at the second edge after reset, but the self-checking bench with CHANGE_MASK 2 and RESET_MASK 6 reported 400 failures, each valid high right after reset. The mask is now reloaded only when the change would lengthen it, and the bench passes with the mask pairs (2, 3), (2, 6), (1, 2), (4, 5), (1, 7) and (5, 6). The bench also showed that RESET_MASK must exceed CHANGE_MASK, since reset drops speed at any point of a cycle (31 failures with 3 and 3).
+
+## Model runs under their own start-up file
+
+The model bench's ngspice runner wrote a .spiceinit holding only num_threads into each run folder, and ngspice reads that file in place of signoff's, which sets ngbehavior=hsa. The model's block benches and its stair therefore ran the kit's models in another compatibility mode than every sign-off bench. The runner now writes no start-up file, refuses a folder that holds one, and refuses to run under signoff when SPICE_USERINIT_DIR is not set. The model bench at tt, vref 0.9 V, on the extracted core then gave an offset_error_mv of 0.25 mV, as before the change (`signoff sim signoff/skiaz.toml model --corner tt --at vref=0.9 -j 2`); the other corners were not rerun.
