@@ -59,6 +59,22 @@ def test_ports_are_added_and_the_rest_is_kept():
         assert line in text
 
 
+@pytest.mark.parametrize("mode, enable", [("fast", "ven en 0 {vdd}"), ("lowpower", "ven en 0 0")])
+def test_deck_meets_the_rewired_core(mode, enable):
+    text = loopgain.break_loops(TEXT, SHORT)
+    header = [line for line in text.splitlines() if line.startswith(".subckt skiaz_core")][0]
+    deck = loopgain.deck("header.spice", "core.spice", mode)
+    instance = [line for line in deck.splitlines() if line.startswith("xcore ")][0]
+    assert len(instance.split()) - 2 == len(header.split()) - 2
+    assert instance.split()[-1] == "skiaz_core"
+    assert enable in deck.splitlines()
+    assert "vfs fs 0 {vref}" in deck.splitlines()
+    for stage in loopgain.STAGES:
+        for mode in loopgain.MODES:
+            assert "wrdata stage%d_%s_voltage.txt vs va" % (stage, mode) in deck
+            assert "wrdata stage%d_%s_current.txt ia" % (stage, mode) in deck
+
+
 @pytest.mark.parametrize("name", ["X2", "X4", "X12", "X19"])
 def test_a_missing_short_device_is_refused(name):
     lines = [line for line in TEXT.splitlines() if not line.startswith(name + " ")]
