@@ -66,6 +66,15 @@ Low-power mode, degrees (MHz):
 
 Every loop has at least 84.9 degrees, the least being stage 1's differential loop at ss_cold in fast mode, so both rows are met at every corner and threshold run. Against the schematic, the extracted wiring and the latch's own input load lower the crossovers by 12 to 20 % and the margins by up to 3.6 degrees (stage 2 differential, ss_cold, fast). The loop gain at 100 kHz at ss_cold is 10.97 differential and 4.22 common mode on the extracted core, against 11.13 and 4.32 on the schematic.
 
+The crossings of the supply and temperature ranges were run on the extracted core once, outside CI, with the configuration of the loop-gain block benches (`signoff sim benches/blocks/loopgain.toml loopgain_fast` and `loopgain_lowpower`, `--corner ff_hot_low,ss_cold_high,ss_cold_rc_low,ff_hot_rc_high --at vref=0.9 -j 2`). pm_min_deg is stage 1's differential margin in each of them.
+
+| Crossing | Fast | Low power |
+|---|---|---|
+| ff_hot_low (ff, 85 °C, 1.62 V) | 92.5 | 97.8 |
+| ss_cold_high (ss, -40 °C, 1.98 V) | 91.1 | 96.3 |
+| ss_cold_rc_low (ss, -40 °C, 1.62 V, low resistors and capacitors) | 83.8 | 95.2 |
+| ff_hot_rc_high (ff, 85 °C, 1.98 V, high resistors and capacitors) | 95.4 | 98.8 |
+
 Far plates at ss_cold, fast mode, extracted core, each a copy of the sign-off run folder rerun by hand under the configuration's start-up file after the unmodified copy reproduced the sign-off figures:
 
 | Far plates | vref 0.9 V, stage 1 differential | vref 1.4 V, stage 1 differential |
@@ -79,6 +88,6 @@ Stage 2's margins moved by under 0.2 degrees in every variant. At tt in fast mod
 
 ## Not run
 
-- Mismatch samples, and the crossings outside tt, ss_cold and ff_hot.
+- Mismatch samples.
 - The reference switches with their boosted gate, which no operating point can hold.
 - The core as schematic through this bench, since the finder reads the flat extracted netlist.
