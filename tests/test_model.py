@@ -200,3 +200,28 @@ def test_echoes_of_a_real_run(tmp_path):
             "echo \"model: divider_v $&half\"\n.endc\n.end\n")
     output, _ = spice.run(deck, "divider", tmp_path)
     assert spice.echoed(output, ["divider_v"])["divider_v"] == pytest.approx(0.75)
+
+
+def test_run_leaves_no_start_up_file(tmp_path):
+    deck = "divider\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n"
+    spice.run(deck, "divider", tmp_path)
+    assert not (tmp_path / ".spiceinit").exists()
+
+
+def test_run_refuses_a_start_up_file_of_its_own(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    with pytest.raises(ModelError, match="spiceinit"):
+        spice.run("divider\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n", "divider", tmp_path)
+
+
+def test_run_under_signoff_needs_its_start_up_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(ModelError, match="SPICE_USERINIT_DIR"):
+        spice.run("divider\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n", "divider", tmp_path)
+
+
+def test_echoes_are_read_by_their_prefix():
+    output = "loop: trip1_v 0.72\nmodel: trip1_v 0.5\n"
+    assert spice.echoed(output, ["trip1_v"], prefix="loop") == {"trip1_v": 0.72}
+    assert spice.echoed(output, ["trip1_v"]) == {"trip1_v": 0.5}
