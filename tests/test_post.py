@@ -40,8 +40,9 @@ def test_fast(tmp_path):
     assert figures["errors"] == 0
     assert figures["delay_ns"] == pytest.approx(1.3, abs=0.01)
     assert figures["idd_ma"] == pytest.approx(1.2, abs=1e-3)
-    # the first part of the first stage 2 phase settles 0.9 V with a 0.5 ns time constant
-    assert figures["settle_ratio"] == pytest.approx(0.5 * np.log(900) / 7.6, abs=5e-4)
+    # the lead-in phases are left out, so y1 settling 0.2 V with a 0.5 ns time constant over
+    # stage 1's 8.1 ns phase is the worst
+    assert figures["settle_ratio"] == pytest.approx(0.5 * np.log(200) / 8.1, abs=5e-4)
     assert figures["overshoot_pct"] == 0
     assert figures["a1_close_mv"] == pytest.approx(20.0, abs=1e-3)
 
