@@ -96,12 +96,13 @@ xbcbp bcb bc vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4
 xbcbl1 vss bcb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xbcbl2 vdd bcb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* closing delay after the boost command, at least five Rboost·Cc1 at ff_hot
-* in fast mode the speed pull-up charges bz, and in low power only the long one, at least 10 ns after ref
+* closing delay after the boost command, about eleven Rboost·Cc1 at ff_hot
+* at ss_cold the extracted reference switch's plate takes 1.5 ns to follow vref, so a1 comes back to its
+* stored point 2 ns after the command; in low power only the long pull-up charges bz, at least 10 ns after ref
 xbzn bz bcb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbzp1 bz bcb vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbzp2 bzm speedb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbzp3 bz bcb bzm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbzp2 bzm speedb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbzp3 bz bcb bzm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcbz bz vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 xbz2n bzs bz vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbz2p bzs bz vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
