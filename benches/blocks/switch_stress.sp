@@ -72,90 +72,12 @@ foreach x xin xref
 end
 run
 
-* largest difference between the terminals of each device, one line for each set of terminals
-* inverters share a line with both rails, since vdd to vss is only the supply
-let tg_vmax_v = 0
-let tg_boost_vmax_v = 0
-let main_gate_vmax_v = 0
-set cells = ( xin xref )
-foreach k 1 2
-  set x = $cells[$k]
-  if $k = 1
-    let a = v(inp)
-    let on = v(in)
-    let onb = v(inb)
-  else
-    let a = v(vref)
-    let on = v(ref)
-    let onb = v(refb)
-  end
-  let b = v(f)
-  let vdd = v(vdd)
-  let vss = 0*v(vdd)
-  let top = v({$x}.top)
-  let gate = v({$x}.gate)
-  let link = v({$x}.link)
-  let plate = v({$x}.plate)
-  let mid = v({$x}.mid)
-  let mid2 = v({$x}.mid2)
-  let late = v({$x}.late)
-  let boot = v({$x}.boot)
-  let boot_mid = v({$x}.boot_mid)
-  let bootb = v({$x}.bootb)
-  let boot2 = v({$x}.boot2)
-  let track = v({$x}.track)
-  let track_mid = v({$x}.track_mid)
-  let trackb = v({$x}.trackb)
-  let trackb_mid = v({$x}.trackb_mid)
-
-* boosted gate and its boot circuit
-  let main_gate_vmax_v = max(main_gate_vmax_v, vecmax(max(abs(gate - a), abs(gate - b))))
-  let span = vecmax(max(max(a, gate), max(b, plate)) - min(min(a, gate), min(b, plate)))
-  let span = max(span, vecmax(abs(top - plate)))
-  let span = max(span, vecmax(max(max(top, gate), vdd) - min(min(top, gate), vdd)))
-  let span = max(span, vecmax(max(max(gate, link), top) - min(min(gate, link), top)))
-  let span = max(span, vecmax(max(max(link, on), plate) - min(min(link, on), plate)))
-  let span = max(span, vecmax(max(max(link, boot2), plate) - min(min(link, boot2), plate)))
-  let span = max(span, vecmax(max(max(gate, vdd), mid) - min(min(gate, vdd), mid)))
-  let tg_boost_vmax_v = max(tg_boost_vmax_v, span)
-
-* plain gates, plate gate, pull-downs and dummies
-  let span = max(span, vecmax(max(max(a, on), max(b, vss)) - min(min(a, on), min(b, vss))))
-  let span = max(span, vecmax(max(max(a, onb), max(b, vdd)) - min(min(a, onb), min(b, vdd))))
-  let span = max(span, vecmax(max(max(a, track), max(plate, vss)) - min(min(a, track), min(plate, vss))))
-  let span = max(span, vecmax(max(max(a, trackb), max(plate, vdd)) - min(min(a, trackb), min(plate, vdd))))
-  let span = max(span, vecmax(max(max(mid, bootb), mid2) - min(min(mid, bootb), mid2)))
-  let span = max(span, vecmax(max(max(mid2, onb), vss) - min(min(mid2, onb), vss)))
-  let span = max(span, vecmax(max(max(plate, bootb), vss) - min(min(plate, bootb), vss)))
-  let span = max(span, vecmax(max(max(b, onb), vss) - min(min(b, onb), vss)))
-  let span = max(span, vecmax(max(max(b, on), vdd) - min(min(b, on), vdd)))
-
-* delay and phase logic
-  let span = max(span, vecmax(max(max(late, on), vss) - min(min(late, on), vss)))
-  let span = max(span, vecmax(max(max(late, on), vdd) - min(min(late, on), vdd)))
-  let span = max(span, vecmax(max(max(boot, onb), vss) - min(min(boot, onb), vss)))
-  let span = max(span, vecmax(max(max(boot, late), vss) - min(min(boot, late), vss)))
-  let span = max(span, vecmax(max(max(boot_mid, onb), vdd) - min(min(boot_mid, onb), vdd)))
-  let span = max(span, vecmax(max(max(boot, late), max(boot_mid, vdd)) - min(min(boot, late), min(boot_mid, vdd))))
-  let span = max(span, vecmax(max(max(bootb, boot), max(vdd, vss)) - min(min(bootb, boot), min(vdd, vss))))
-  let span = max(span, vecmax(max(max(boot2, bootb), max(vdd, vss)) - min(min(boot2, bootb), min(vdd, vss))))
-  let span = max(span, vecmax(max(max(track, onb), vss) - min(min(track, onb), vss)))
-  let span = max(span, vecmax(max(max(track, bootb), vss) - min(min(track, bootb), vss)))
-  let span = max(span, vecmax(max(max(track_mid, onb), vdd) - min(min(track_mid, onb), vdd)))
-  let span = max(span, vecmax(max(max(track, bootb), max(track_mid, vdd)) - min(min(track, bootb), min(track_mid, vdd))))
-  let span = max(span, vecmax(max(max(trackb, on), vdd) - min(min(trackb, on), vdd)))
-  let span = max(span, vecmax(max(max(trackb, boot2), vdd) - min(min(trackb, boot2), vdd)))
-  let span = max(span, vecmax(max(max(trackb, boot2), max(trackb_mid, vss)) - min(min(trackb, boot2), min(trackb_mid, vss))))
-  let span = max(span, vecmax(max(max(trackb_mid, on), vss) - min(min(trackb_mid, on), vss)))
-  let tg_vmax_v = max(tg_vmax_v, span)
-end
+* every device's terminal voltages are taken from the raw file by measure.stress
+write switch_stress.raw
 
 * the phases themselves, for comparison
 let phase_vmax_v = max(max(vecmax(v(in)), vecmax(v(ref))), max(vecmax(v(inb)), vecmax(v(refb))))
 
-echo "tg_vmax_v = $&tg_vmax_v"
-echo "tg_boost_vmax_v = $&tg_boost_vmax_v"
-echo "main_gate_vmax_v = $&main_gate_vmax_v"
 echo "phase_vmax_v = $&phase_vmax_v"
 .endc
 .end
