@@ -85,3 +85,11 @@ In the first skiaz_ctrl a change of speed reloaded the valid mask with CHANGE_MA
 ## Model runs under their own start-up file
 
 The model bench's ngspice runner wrote a .spiceinit holding only num_threads into each run folder, and ngspice reads that file in place of signoff's, which sets ngbehavior=hsa. The model's block benches and its stair therefore ran the kit's models in another compatibility mode than every sign-off bench. The runner now writes no start-up file, refuses a folder that holds one, and refuses to run under signoff when SPICE_USERINIT_DIR is not set. The model bench at tt, vref 0.9 V, on the extracted core then gave an offset_error_mv of 0.25 mV, as before the change (`signoff sim signoff/skiaz.toml model --corner tt --at vref=0.9 -j 2`); the other corners were not rerun.
+
+## Shorts closing before the reference switch is boosted
+
+At ss_cold on the extracted core az1 closed 1.1 ns after `ref`, while the reference switch's boost command came 1.0 ns after `ref`, so fs was still 270 mV from the pin after a 1.4 V level (vref 0.9 V). a1s closed 158 mV from its stored value, y1s - y1r was 440 mV, and the charge shared through the short read as 288 % of ringing. The clock generator now closes az1 from a replica of the switch's late, boot and bootb gates with their loads, plus a delay. The first delay (0.70 ns at ff_hot, 1.86 ns at ss_cold from the command) still left a1s 42 mV out at ss_cold, vref 0.9 V, because the extracted switch's bottom plate takes about 1.5 ns to follow the pin through the plate gate, so the gate is fully boosted only then. The delay is now 0.95 ns at ff_hot and 3.1 ns at ss_cold (clkgen block bench, schematic), and the closing distances at ss_cold are at most 0.8 mV (a1) and 6.8 mV (a2) (`signoff sim signoff/skiaz.toml fast --corner ss_cold`, extracted core).
+
+## Settle window ending on the gate's own lift
+
+In low power at ff, 85 °C, 1.62 V on the extracted core, vref 0.45 V, a split stage 2 window read 0.98. The last point of the window had az2 lifted by 7.97 mV through its driver's input edge, just inside the 0.5 % band, and y2r moved 1.1 mV at that point, so the window's end value sat on the edge. The band is now 0.2 % of vdd, the window ends one point earlier and the same record reads 0.18.
