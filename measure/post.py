@@ -1,11 +1,11 @@
-"""Figures of one bench run: python3 -m measure.post BENCH, for the benches of measure.stimulus and noise"""
+"""Figures of one bench run: python3 -m measure.post BENCH, for every bench with a post script"""
 
 import os
 import sys
 from pathlib import Path
 
 from measure import MeasureError
-from measure import autozero, decisions, noise, offset, speed_change, stimulus, supply
+from measure import autozero, decisions, loopstep, noise, offset, speed_change, stimulus, supply
 from measure.raw import read_raw
 
 LOOP_VECTORS = ("az1", "az2", "az1b", "az2b", "lclk", "vref", "vref_src",
@@ -87,7 +87,7 @@ def format_value(value):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = list(stimulus.BENCHES) + ["noise"]
+    benches = list(stimulus.BENCHES) + ["noise"] + list(loopstep.FIRST_STEP_NS)
     if len(argv) != 1 or argv[0] not in benches:
         print("usage: python3 -m measure.post %s" % "|".join(benches), file=sys.stderr)
         return 2
@@ -96,6 +96,8 @@ def main(argv=None):
         run_dir = environment("SIGNOFF_DIR")
         if bench == "noise":
             return report(noise.noise_figures(run_dir))
+        if bench in loopstep.FIRST_STEP_NS:
+            return report(loopstep.loopstep_figures(run_dir, bench, environment("SIGNOFF_VDD")))
         vdd = environment("SIGNOFF_VDD")
         vref = environment("SIGNOFF_VREF", required=bench not in ("offset", "model_stair", "startup"))
         # stair and start-up levels are relative to vref, so any value serves there
