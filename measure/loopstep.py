@@ -23,7 +23,7 @@ VECTORS = ("az1", "az2", "y1s", "y1r", "y2s", "y2r")
 
 SWING_FLOOR = 0.002
 
-# every step moves its outputs by 0.12 mV or more, while an output that no step reaches
+# every step moves its outputs by 0.1 mV or more, while an output that no step reaches
 # drifts by a few uV, so 30 uV tells a missing step apart
 X1_FLOOR_V = 30e-6
 GATE_LEVEL = 0.98

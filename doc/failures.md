@@ -18,6 +18,10 @@ The offset bench at tt refused 19 of 30 samples because the first lead-in decisi
 
 The late-step low-power bench at ff, 85 °C, 1.62 V, vref 1.4 V gave 2 wrong decisions: inp at 0.3 V when the input switch closed and vref - 5 mV 20 ns before the rising edge read 1. With a1s at 0.06 V and y1s at vdd, the open auto-zero short (nfet_01v8 10/0.15 µm and pfet 4/0.15 µm) leaks from y1s into a1s with 1.56 V across it, and a1s rose 11 mV in 66 ns, far more than the 3 mV of the 5 mV overdrive at a1s. A copy with the plan's lvt nfet in the short failed the same way. The leak was the short's pfet at L = 0.15 µm, about 60 nA at that corner, not the nfet. The short's pfet and its dummy are now L = 0.5 µm, which leaks under 1 pA at the same bias, and the same bench gave 0 wrong decisions (`signoff sim benches/blocks/crossings.toml late_lowpower --corner ff_hot_low --at vref=1.4`, schematic). The late_step rows still fail at ss_cold, where the slow chain fails as in the plain decision benches, and stay in signoff/pending.
 
+## Loop-step figure read 96 % from a step that was too large
+
+The first loop-step decks drove 5 V (10 fC) through each 2 fF kick capacitor. At ss_cold in fast mode that moved a1s and a2s by about 24 mV, far outside the small-signal range of a stage whose current follows its input nearly exponentially at -40 °C, and overshoot_pct read 95.7 % against 0 at tt and ff_hot (extracted core, vref 0.9 V). Copies of the deck with smaller kicks read 15.5, 10.4, 8.2 and 6.9 % at 1, 0.5, 0.25 and 0.1 V. The decks now kick with 0.25 V, which moves a1s by about 1.2 mV at ss_cold, and a rerun at reltol 1e-6 agrees on every swing to 0.1 % of x1. The low-power deck first stepped at 40 ns, while the trip point at ss_cold still drifted by about 20 uV/ns as the bias node settled, so its steps now start at 140 ns. The fast ringing row still misses at ss_cold with the small kick (8.2 %), where stage 2's output crosses its end value after a common-mode step on the extracted core and not on the schematic. It is not fixed; benches/blocks/stage.md gives the runs.
+
 ## Block-level notes
 
 - A subcircuit parameter named `ln` clashed with ngspice's `ln()` function and showed up as "Undefined parameter" on every lvt device. Renamed.

@@ -90,3 +90,55 @@ The gap shares depend on the gaps that the decks set from the supply, which foll
 - Mismatch in loopgain, gap and the chain_gain transient.
 - A check of the transient decks at a 20 ps step.
 - skiaz_latch as the y2 load in place of 15 fF.
+
+## Loop steps in the whole circuit
+
+The loopstep_fast and loopstep_lowpower benches of signoff/skiaz.toml judge the ringing of every auto-zero loop for the rows az_ringing_fast and az_ringing_lowpower, on the extracted core inside the real top level. The deck gives skiaz one rising clock edge through sky130_fd_sc_hd__clkbuf_4 at 1 ns and then holds clk high, so `ref` and both shorts stay closed with the far plates on the vref pin. inp and vref come through 1 kOhm with 0.5 pF. Four sources with 0.1 ns edges each drive 0.25 V (0.5 fC) through a 2 fF capacitor into a1s, a1r, a2s and a2r, which the deck reaches by their flattened names (xdut.xcore.a1s). The steps are 20 ns apart:
+
+| Step | Kick | Outputs judged | Fast | Low power |
+|---|---|---|---|---|
+| 1 | a1s up, a1r down | y1s, y1r | 40 ns | 140 ns |
+| 2 | a2s up, a2r down | y2s, y2r | 60 ns | 160 ns |
+| 3 | a1s and a1r up | y1s, y1r | 80 ns | 180 ns |
+| 4 | a2s and a2r up | y2s, y2r | 100 ns | 200 ns |
+
+In low power the steps start later because at ss_cold the trip point drifts by about 1 mV over the first 130 ns while the bias node vb settles. In fast mode every output is within 0.5 uV of its final value by 30 ns.
+
+For each step and output, x1 is the largest excursion from the value at the end of the step's 20 ns, and the ringing is 100 times the largest swing past that end value, on the far side and after x1, over x1. A swing under 0.2 % of x1 reads zero. overshoot_pct is the worst over the eight outputs. x1_mv, worst_step (1 to 4 as above) and worst_half (1 for the signal half, 2 for the reference half) name that output and are not judged. measure/loopstep.py refuses a record in which a step moves an output by less than 30 uV (every step moved its outputs by at least 0.10 mV in the runs below), a record that ends early or lacks a vector, and one in which az1 or az2 falls below 0.98 vdd during the steps. The deck runs at reltol 1e-5 and vntol 1 nV.
+
+### Step size
+
+The figure grows with the step at ss_cold in fast mode, where the stage current follows its input nearly exponentially, so the kick is kept small. With 0.25 V it moves a1s by about 1.2 mV at ss_cold and 0.7 mV at tt. The worst figure at ss_cold in fast mode, vref 0.9 V, with the kick changed in a copy of the deck and read by the same code:
+
+| Kick (V) | 0.1 | 0.25 | 0.5 | 1 | 5 |
+|---|---|---|---|---|---|
+| overshoot_pct | 6.9 | 8.2 | 10.4 | 15.5 | 95.7 |
+
+### Solver check
+
+The two ss_cold runs at vref 0.9 V were repeated with reltol 1e-6 and the deck otherwise unchanged, through `signoff sim` with `--out`. For every step and output, the swing past the end value agreed within 0.10 % of x1 and x1 within 0.38 % of itself. From 0.5 ns after each step the waveforms, interpolated onto one 10 ps grid, agreed within 0.33 % of x1 in fast mode and 0.09 % in low power. Inside the first 0.5 ns they differ by up to 2.7 % of x1, on the steep fall after the edge, where both runs take points 0.05 to 0.1 ns apart at different times and the straight lines between them part. overshoot_pct read 8.161 and 8.165 % in fast mode and 0 in both low-power runs. The tighter runs took 19 and 33 CPU s, against 14 and 19 CPU s for the same runs at reltol 1e-5 in the results below.
+
+### Results
+
+Extracted core, commit c6b2316, `signoff sim signoff/skiaz.toml loopstep_fast --corner tt,ss_cold,ff_hot --at vref=0.3,0.9,1.4 -j 2` and the same for loopstep_lowpower. The largest ringing of each step over its two outputs:
+
+| Bench | Corner | vref (V) | Step 1 | Step 2 | Step 3 | Step 4 | overshoot_pct | x1 of the worst (mV) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| loopstep_fast | tt | 0.3, 0.9, 1.4 | 0 | 0 | 0 | 0 | 0 | 0.33 | 11.3 to 19.1 |
+| loopstep_fast | ss_cold | 0.3 | 0 | 0.85 | 0 | 8.15 | 8.15 | 0.24 | 15.5 |
+| loopstep_fast | ss_cold | 0.9 | 0 | 0.96 | 0.76 | 8.16 | 8.16 | 0.24 | 14.4 |
+| loopstep_fast | ss_cold | 1.4 | 0 | 0.84 | 0 | 8.14 | 8.14 | 0.24 | 11.9 |
+| loopstep_fast | ff_hot | 0.3, 0.9, 1.4 | 0 | 0 | 0 | 0 | 0 | 0.31 | 11.2 to 12.4 |
+| loopstep_lowpower | tt | 0.3, 0.9, 1.4 | 0 | 0 | 0 | 0 | 0 | 0.76 | 20.1 to 21.4 |
+| loopstep_lowpower | ss_cold | 0.3, 0.9, 1.4 | 0 | 0 | 0 | 0 | 0 | 0.64 | 18.8 to 22.3 |
+| loopstep_lowpower | ff_hot | 0.3, 0.9, 1.4 | 0 | 0 | 0 | 0 | 0 | 0.75 | 18.8 to 22.5 |
+
+The nine fast runs took 125 CPU s and the nine low-power runs 183 CPU s, one ngspice run at a time on each of two cores.
+
+az_ringing_lowpower is met at every corner and threshold. az_ringing_fast is missed at ss_cold, at every threshold, by stage 2's common-mode step, and both halves read alike (8.15 % on y2s, 8.01 % on y2r at vref 0.9 V). In a copy of the deck that also saved a2s and a2r, a2s rises 1.27 mV during the kick's edge and y2s follows it by 0.24 mV. The inverter then pulls y2s through its end value to 19.5 uV below it at 0.37 ns, while a2s is still 0.36 mV above its own end value. y2s comes back to 2.1 uV above its end value at 1.0 ns and decays with a2s from there. The same bench with the core as a schematic (`--schematic`, ss_cold and tt, vref 0.9 V) reads 0 at every step, where y2s rises 0.25 mV and decays without crossing. The crossing therefore comes with the extracted wiring, which puts 92 fF on y2 and 58 fF on a2 against 3 to 8 fF in the schematic. The loop-gain bench gives this loop 101 degrees of phase margin on the schematic, and which part of the wiring sets the crossing has not been run.
+
+### Not run
+
+- The loop-step benches at the crossings of the supply and temperature ranges.
+- The solver check at tt and ff_hot.
+- A run with the extracted wiring split by net, to find what sets the crossing at ss_cold.
