@@ -43,7 +43,7 @@ ck1r k1r xdut.xcore.a1r 2f
 ck2s k2s xdut.xcore.a2s 2f
 ck2r k2r xdut.xcore.a2r 2f
 
-* the ringing is read to 0.2 % of a few mV, far below the default tolerances
+* swings are read to 0.2 % of x1, under 2 uV, far below the default tolerances
 .options klu reltol=1e-5 vntol=1n
 .tran 0.1n 220n
 

@@ -9,7 +9,7 @@ from measure.raw import read_raw
 
 WINDOW_NS = 20.0
 
-# time of the first step in ns; the steps follow one window apart
+# first step in ns, each later step one window after it
 FIRST_STEP_NS = {"loopstep_fast": 40.0, "loopstep_lowpower": 140.0}
 
 # kicked stage and the outputs that answer, in the order of the decks
