@@ -20,7 +20,7 @@ The late-step low-power bench at ff, 85 °C, 1.62 V, vref 1.4 V gave 2 wrong dec
 
 ## Loop-step figure read 96 % from a step that was too large
 
-The first loop-step decks drove 5 V (10 fC) through each 2 fF kick capacitor. At ss_cold in fast mode that moved a1s and a2s by about 24 mV, far outside the small-signal range of a stage whose current follows its input nearly exponentially at -40 °C, and overshoot_pct read 95.7 % against 0 at tt and ff_hot (extracted core, vref 0.9 V). Copies of the deck with smaller kicks read 15.5, 10.4, 8.2 and 6.9 % at 1, 0.5, 0.25 and 0.1 V. The decks now kick with 0.25 V, which moves a1s by about 1.2 mV at ss_cold, and a rerun at reltol 1e-6 agrees on every swing to 0.1 % of x1. The low-power deck first stepped at 40 ns, while the trip point at ss_cold still drifted by about 20 uV/ns as the bias node settled, so its steps now start at 140 ns. The fast ringing row still misses at ss_cold with the small kick (8.2 %), where stage 2's output crosses its end value after a common-mode step on the extracted core and not on the schematic. It is not fixed; benches/blocks/stage.md gives the runs.
+The first loop-step decks drove 5 V (10 fC) through each 2 fF kick capacitor. At ss_cold in fast mode that moved a1s and a2s by about 24 mV, far outside the small-signal range of a stage whose current follows its input nearly exponentially at -40 °C, and overshoot_pct read 95.7 % against 0 at tt and ff_hot (extracted core, vref 0.9 V). Copies of the deck with smaller kicks read 15.5, 10.4, 8.2 and 6.9 % at 1, 0.5, 0.25 and 0.1 V. The decks now kick with 0.25 V, which moves a1s by about 1.2 mV at ss_cold, and a rerun at reltol 1e-6 agrees on every swing to 0.1 % of x1. The low-power deck first stepped at 40 ns, while the trip point at ss_cold still drifted by about 20 uV/ns as the bias node settled, so its steps now start at 140 ns. The fast ringing row still misses at ss_cold with the small kick (8.2 %), where stage 2's output crosses its end value after a common-mode step on the extracted core. The schematic reads 0 only because of its multi-finger devices: split into single fingers, as the extraction gives them, it reads 9.5 %. It is not fixed, and benches/blocks/stage.md gives the runs.
 
 ## Block-level notes
 

@@ -135,10 +135,27 @@ Extracted core, commit c6b2316, `signoff sim signoff/skiaz.toml loopstep_fast --
 
 The nine fast runs took 125 CPU s and the nine low-power runs 183 CPU s, one ngspice run at a time on each of two cores.
 
-az_ringing_lowpower is met at every corner and threshold. az_ringing_fast is missed at ss_cold, at every threshold, by stage 2's common-mode step, and both halves read alike (8.15 % on y2s, 8.01 % on y2r at vref 0.9 V). In a copy of the deck that also saved a2s and a2r, a2s rises 1.27 mV during the kick's edge and y2s follows it by 0.24 mV. The inverter then pulls y2s through its end value to 19.5 uV below it at 0.37 ns, while a2s is still 0.36 mV above its own end value. y2s comes back to 2.1 uV above its end value at 1.0 ns and decays with a2s from there. The same bench with the core as a schematic (`--schematic`, ss_cold and tt, vref 0.9 V) reads 0 at every step, where y2s rises 0.25 mV and decays without crossing. The crossing therefore comes with the extracted wiring, which puts 92 fF on y2 and 58 fF on a2 against 3 to 8 fF in the schematic. The loop-gain bench gives this loop 101 degrees of phase margin on the schematic, and which part of the wiring sets the crossing has not been run.
+az_ringing_lowpower is met at every corner and threshold. az_ringing_fast is missed at ss_cold, at every threshold, by stage 2's common-mode step, and both halves read alike (8.15 % on y2s, 8.01 % on y2r at vref 0.9 V). In a copy of the deck that also saved a2s and a2r, a2s rises 1.27 mV during the kick's edge and y2s follows it by 0.24 mV. The inverter then pulls y2s through its end value to 19.5 uV below it at 0.37 ns, while a2s is still 0.36 mV above its own end value. y2s comes back to 2.1 uV above its end value at 1.0 ns and decays with a2s from there. The same bench with the core as a schematic (`--schematic`, ss_cold and tt, vref 0.9 V) reads 0 at every step, where y2s rises 0.25 mV and decays without crossing.
+
+The difference lies in the devices, not in the wiring. Copies of the two ss_cold, vref 0.9 V run folders were rerun by hand with SPICE_USERINIT_DIR set to each configuration's spice folder, and unmodified copies reproduced 8.16 % and 0. The extraction gives every finger as a device of its own, while the schematic describes the short's nfet as 20/0.15 µm with nf = 4, and nine other device lines of the core (the slices' inverter, header, footer and current limit, the short's dummy and the bias) also have nf above 1. The copies read:
+
+| Copy | Change | overshoot_pct |
+|---|---|---|
+| extracted | none | 8.16 |
+| extracted | the 9.5 fF between each stage's input and output set to zero | 5.52 |
+| extracted | every wiring capacitor on a2s and a2r set to zero | 6.61 |
+| extracted | every wiring capacitor on y2s and y2r set to zero | 9.08 |
+| extracted | every wiring capacitor on vb set to zero | 7.91 |
+| extracted | every wiring capacitor set to zero | 13.6 |
+| schematic | none | 0 |
+| schematic | the short's nfet and its dummy as 5 µm single-finger devices, as extracted | 4.65 |
+| schematic | every device with nf above 1 as nf single-finger devices of W/nf | 9.51 |
+
+The split devices were given drain and source areas of 0.29 µm times their width. With its devices described as drawn, the schematic reads 9.5 %, so the loop as laid out crosses its end value at ss_cold, and the schematic's 0 comes from the multi-finger description, which these models simulate differently from its fingers. The loop-gain bench, which gives this loop 101 degrees of phase margin, also describes the short with nf = 4 and has not been rerun with single fingers.
 
 ### Not run
 
 - The loop-step benches at the crossings of the supply and temperature ranges.
 - The solver check at tt and ff_hot.
-- A run with the extracted wiring split by net, to find what sets the crossing at ss_cold.
+- The loop-gain and other block benches with single-finger devices.
+- A search for which part of the multi-finger description (the width used to pick the model bin or the shared diffusion) moves the figure.
