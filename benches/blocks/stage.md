@@ -108,7 +108,7 @@ For each step and output, x1 is the largest excursion from the value at the end 
 
 ### Step size
 
-The figure grows with the step at ss_cold in fast mode, where the stage current follows its input nearly exponentially, so the kick is kept small. With 0.25 V it moves a1s by about 1.2 mV at ss_cold and 0.7 mV at tt. The worst figure at ss_cold in fast mode, vref 0.9 V, with the kick changed in a copy of the deck and read by the same code:
+The figure grows with the step at ss_cold in fast mode, where the stage current follows its input nearly exponentially, so the kick is kept small. With 0.25 V it moves a1s by about 1.2 mV at ss_cold and 0.7 mV at tt. The worst figure on the extracted core at ss_cold in fast mode, vref 0.9 V, with the kick changed in a copy of the deck and read by the same code:
 
 | Kick (V) | 0.1 | 0.25 | 0.5 | 1 | 5 |
 |---|---|---|---|---|---|
