@@ -25,7 +25,7 @@ gap.sp runs skiaz_core with `in` open and `ref` closed throughout, and inp and v
 
 ## Results
 
-All figures come from the schematic, from runs at commit fd9b5d6 (slices at 0.15 um with their current limit, bootstrapped switches) with the commands below. Each command runs both modes at the three corners.
+All figures come from the schematic with the commands below, each of which runs both modes at the three corners. stage_pair, stage_mismatch and gap were rerun on the tree of commit 52a73ef (the present bias and slices), and stage_pair gave the figures of the first run (commit fd9b5d6) to three digits. The loopgain table is from that first run; the rerun on the present design is in the loop-gain note on the extracted core.
 
     signoff sim benches/blocks/stage.toml stage_pair loopgain gap --corner tt,ss_cold,ff_hot --at lowpower=0,1
     signoff sim benches/blocks/stage.toml stage_mismatch --corner tt,ss_cold,ff_hot --at lowpower=0,1 --samples 30
@@ -61,19 +61,19 @@ gap:
 | Figure | Limit | tt fast | tt low power | ss_cold fast | ss_cold low power | ff_hot fast | ff_hot low power |
 |---|---|---|---|---|---|---|---|
 | gap_ns | | 1.5 | 4.8 | 3.0 | 9.6 | 0.975 | 3.12 |
-| gap_stored_dm_pct | 90 to 110 | 82.3 | 75.3 | 137.6 | 110.8 | 87.9 | 83.6 |
-| strobe_dm_pct | | 100 | 100 | 151.7 | 100.4 | 100 | 100 |
-| gap_stored_cm_pct | 90 to 110 | 261 | 384 | 284 | 289 | -1256 | -60.5 |
-| y1_cm_after_az2_mv | | 1.53 | 2.32 | 2.91 | 2.93 | 1.31 | 2.19 |
+| gap_stored_dm_pct | 90 to 110 | 82.8 | 75.8 | 141.4 | 111.8 | 88.6 | 84.4 |
+| strobe_dm_pct | | 100 | 100 | 152.5 | 100.3 | 100 | 100 |
+| gap_stored_cm_pct | 90 to 110 | 254 | 355 | 291 | 293 | 1110 | -69.3 |
+| y1_cm_after_az2_mv | | 1.56 | 2.23 | 3.03 | 3.02 | 1.35 | 2.05 |
 
 stage_mismatch, 30 draws in each column:
 
 | Figure | Limit | tt fast | tt low power | ss_cold fast | ss_cold low power | ff_hot fast | ff_hot low power |
 |---|---|---|---|---|---|---|---|
-| gdiff_nom_us | | 321 | 80.3 | 110 | 27.4 | 633 | 158 |
-| gdiff_ratio, lowest | at least 0.334 | 0.782 | 0.613 | 0.740 | 0.696 | 0.875 | 0.777 |
-| gdiff_ratio, highest | | 1.360 | 1.605 | 1.327 | 1.588 | 1.167 | 1.313 |
-| gdiff_ratio, sigma | | 0.148 | 0.254 | 0.127 | 0.222 | 0.079 | 0.140 |
+| gdiff_nom_us | | 321 | 80.3 | 108 | 26.9 | 640 | 160 |
+| gdiff_ratio, lowest | at least 0.334 | 0.777 | 0.625 | 0.735 | 0.701 | 0.873 | 0.785 |
+| gdiff_ratio, highest | | 1.287 | 1.541 | 1.326 | 1.588 | 1.163 | 1.307 |
+| gdiff_ratio, sigma | | 0.122 | 0.228 | 0.120 | 0.214 | 0.067 | 0.128 |
 
 ## Findings
 
