@@ -69,13 +69,13 @@ Times from clk rising or falling at the clock generator's pin, fast mode, from t
 | Phase | Closes (rises) | Opens (falls) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | in | clk↓ + in_close | clk↑ + in_open | 2.30 / 0.18 | 4.02 / 0.23 | 1.63 / 0.15 |
-| lclk | clk↑ + lclk_rise | clk↑ + lclk_fall | 0.35 / 1.31 | 0.52 / 1.85 | 0.28 / 1.03 |
+| lclk | clk↑ + lclk_rise | clk↑ + lclk_fall | 0.35 / 1.30 | 0.52 / 1.84 | 0.28 / 1.01 |
 | ref | clk↑ + ref_close | clk↓ + ref_open | 0.92 / 1.88 | 1.28 / 3.37 | 0.73 / 1.31 |
 | eq1, eq2 | after ref closes (eq2 after lclk falls) | as az1 and az2 close | | | |
-| az1 | clk↑ + az1_close | clk↓ + az1_open | 1.73 / 0.29 | 2.46 / 0.44 | 1.34 / 0.23 |
-| az2 | clk↑ + az2_close | clk↓ + az2_open | 1.81 / 1.54 | 2.59 / 2.80 | 1.42 / 1.06 |
+| az1 | clk↑ + az1_close | clk↓ + az1_open | 2.99 / 0.29 | 5.26 / 0.44 | 2.08 / 0.23 |
+| az2 | clk↑ + az2_close | clk↓ + az2_open | 3.08 / 1.54 | 5.41 / 2.80 | 2.15 / 1.06 |
 
-In low-power mode az2 opens 4.87 ns after the falling edge at tt (9.30 ns at ss_cold), so the gap stores stage 1's injection with a quarter of the gm. The strobe follows the opening of `in`, `ref` closes only after the latch has decided, and both shorts close within 0.2 ns of each other once the equalizers have brought each pair's difference back, so no closing edge falls inside another loop's settling.
+In low-power mode az2 opens 4.87 ns after the falling edge at tt (9.30 ns at ss_cold), so the gap stores stage 1's injection with a quarter of the gm. The shorts close from the reference switch's boost command, which the clock generator reproduces with a replica of the switch's own delay gates, plus a delay: 0.95 ns at ff_hot (about eleven time constants of the switch with Cc1) and 3.1 ns at ss_cold, where the drawn switch's bottom plate is slow to follow the pin. In low-power mode they close at least 10 ns after ref (11.9 ns at ff_hot, 18.5 ns at tt, 34.7 ns at ss_cold). The strobe follows the opening of `in`, `ref` closes only after the latch has decided, and both shorts close within 0.2 ns of each other once the equalizers have brought each pair's difference back.
 
 ## Results
 
