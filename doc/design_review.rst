@@ -557,3 +557,124 @@ the falling-edge order and gaps as intended in both modes, the latch reset
 ahead of the shorts, and the latch common mode at the strobe within its
 bounds. It did not check leakage of the 20/0.15 µm short below ground, nor
 the gated-slice ties at a change of speed, which needs the speed-change bench.
+
+Review of the extracted core and the third amendment
+----------------------------------------------------
+
+The drawn core was read with its extracted netlist from a clean-clone sign-off
+run and its waveforms at ss_cold in both modes, and one reviewer then read the
+amended plan by hand calculation. EC1 to EC7 come from the first reading and
+TA1 to TA5 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - EC1
+     - Offset at ss_cold on the extracted core, |mean| + 3 sigma 5.31 mV
+       against 1.71 mV on the schematic. Removing the in switches' internal
+       wiring (135 fF against a 32 fF boot capacitor) from copies of the
+       sign-off runs took sigma from 2.1 to 0.51 mV, and the stage outputs
+       carry 90 to 114 fF.
+     - serious
+     - WIRING_FIX
+     - offset row at every corner; ``make wiring`` prints the budgeted
+       wiring figures from the extracted netlist of a sign-off run.
+   * - EC2
+     - Low power, ss_cold, vref 0.9 V: az1 closed 1.1 ns after ``ref``,
+       before the reference switch had brought fs back, so a1s closed
+       370 mV from its stored value; a1_close_mv read 158 mV in fast mode.
+     - serious
+     - az1 closes from a replica of the reference switch's boost command
+       in the clock generator plus a delay (0.95 ns at ff_hot, about eleven
+       Rboost·Cc1, and 3.1 ns at ss_cold, where the extracted switch's plate
+       takes 1.5 ns to follow the pin), and at least 10 ns after ``ref`` in
+       low power (11.9 ns at ff_hot); az2 closes with az1.
+     - project rows a1_close_fast, a2_close_fast, a1_close_lowpower and
+       a2_close_lowpower (10 mV) at every corner; the clkgen block bench
+       prints boost_to_az1_ns and ref_to_az1_ns.
+   * - EC3
+     - The whole-circuit ringing figure read 917 % for the charge sharing
+       of a closing short that then decayed with no further crossing, and
+       would read nothing for a short that closes cleanly.
+     - serious
+     - Ringing is judged by the loop-step benches: the whole circuit held
+       in auto-zero, 2 fF charge steps at each stage input, the stage
+       output judged.
+     - az_ringing_fast and az_ringing_lowpower on loopstep_fast and
+       loopstep_lowpower; tests/test_loopstep.py.
+   * - EC4
+     - The settle figure's worst window was the first one, which starts
+       from the deck's initial state; and at ff, 85 °C, 1.62 V in low power
+       a window read 0.98 because its end point sat on az2's own lift.
+     - serious
+     - Settle and closing figures are taken over the phases of the judged
+       cycles, a cycle without exactly one az1 and one az2 closing is
+       refused, and a phase ends where its gate leaves a 0.2 % band.
+     - az_settle rows; pytest cases for a late lead-in phase, the lead-in
+       closing distance, a doubled or missing closing and a small lift at
+       the last point; the ff_hot_low low-power run (0.98 to 0.18).
+   * - EC5
+     - Stability had no row, though the loop-gain bench existed.
+     - serious
+     - loopgain_fast and loopgain_lowpower break each short of the
+       extracted core and run the double-injection ac analysis.
+     - az_stability_fast and az_stability_lowpower (at least 70 deg);
+       tests/test_loopgain.py.
+   * - EC6
+     - The switch stress bench read 2.12 V at ss, -40 °C, 1.98 V and 2.08 V
+       at ff_hot.
+     - serious
+     - Not fixed. The bench now reads every device's gate-source,
+       gate-drain and drain-source voltage apart from its body terminals
+       (2.09 V and 2.13 V), set by the bottom plate dipping below vss as
+       the switch opens.
+     - switch_stress block bench (switch_stress in signoff/pending).
+   * - EC7
+     - The model bench ran ngspice under a start-up file of its own, in
+       another compatibility mode than every sign-off bench.
+     - minor
+     - The model's runner writes no start-up file and refuses a run folder
+       that holds one.
+     - model_offset at every corner; tests/test_model.py.
+   * - TA1
+     - A closing edge taken from the boot node moves only 0.3 V at vref
+       0.3 V, so no detector sees it at ss_cold.
+     - serious
+     - The closing follows the logic signal that commands the boost, as
+       in EC2.
+     - a1_close rows at vref 0.3 V in both modes.
+   * - TA2
+     - A 5 mV step at reltol 1e-3 leaves about 0.8 mV of tolerance against
+       100 uV of allowed overshoot.
+     - serious
+     - The output of the kicked stage is judged, swings under 0.2 % of x1
+       read zero, and the decks run at reltol 1e-5 and vntol 1 nV.
+     - tests/test_loopstep.py; a run at reltol 1e-6 at ss_cold agreed
+       within 0.10 % of x1 (benches/blocks/stage.md).
+   * - TA3
+     - Output offset storage with a hold inverter per half stores the two
+       hold inverters' trip mismatch.
+     - serious
+     - Both latch-side plates are held at one node from one shared
+       inverter, if the storage is built.
+     - offset row. The storage is not built.
+   * - TA4
+     - A stress rule over every terminal pair fails every bootstrapped
+       switch, whose gate sits near 3.2 V over a body at vss by design.
+     - serious
+     - The rule holds gate to source, gate to drain and drain to source at
+       1.98 V, and the body terminals to the kit's own limits.
+     - switch_stress block bench; measure/stress.py and its tests.
+   * - TA5
+     - Window pair at (0.3, 1.4) V: one core's far level lifts the shared
+       inp pin by 120 to 150 mV while the other decides near its threshold.
+     - serious
+     - (0.3, 1.4) V joins the window rows in both modes at every corner.
+     - window rows; the pair is not built yet (window_pair in
+       signoff/pending).

@@ -173,7 +173,7 @@ Records that are too long for CI are make targets, and their results are recorde
 
 The decision benches take two unjudged cycles, then the pairs (0.3 V, vref + 5 mV), (1.4 V, vref - 5 mV), (1.4 V, vref + 5 mV), (0.3 V, vref - 5 mV), then two cycles at vref + 5 mV and vref - 5 mV over which the supply current is averaged. An end of the range equal to vref is replaced by the other end. inp changes 2 ns after the rising edge of clk, through 1 kOhm with 0.5 pF at the pin, and vref comes through the same network. The clock comes through sky130_fd_sc_hd__clkbuf_4, the supply through 1 Ohm, and out and q each drive sky130_fd_sc_hd__inv_2 and 20 fF. benches/make_decks.py generates these decks from measure/stimulus.py, which the measurement code reads too. The decks use ngspice's KLU solver, which gave the same offset stair as the default solver in a quarter less CPU time. The largest step of 0.1 ns was checked against 20 ps on the fast bench at tt, vref 0.9 V: y2s - y2r at the strobe of the closest decision read 102.3 and 101.3 mV, 0.05 mV at the input with G = 20. A 0.2 ns step read 102.9 mV and moved settle_ratio from 0.72 to 0.99, so the step was kept.
 
-The measurement code in measure/ reads the ngspice raw files and refuses a short, truncated or garbled record, a missing vector or a wrong number of clock edges. An auto-zero phase runs from the closing edge of its short to the last simulated point at which both of the short's gates are still at their closed levels (within 0.5 % of vdd). Stage 2's phase is split where stage 1's ends, and each part is judged alone. overshoot_pct is, for every phase whose largest excursion from its end value exceeds 50 mV, the swing back past the end value over the swing past it that follows that excursion, zero when the node never swings back or the swing past is under 1 mV. The fast and low-power benches print this figure unjudged. The az_ringing rows take overshoot_pct from the loop-step benches, where each stage output's ringing after a small step at its stage input is the largest swing past its end value, after its largest excursion x1, over x1, and a swing under 0.2 % of x1 reads zero. a1_close_mv and a2_close_mv are the distances of a1s - a1r and a2s - a2r from their stored values as each short closes. The noise figure adds the noise frozen on the stage 1 inputs when the shorts open (integrated from 1 kHz to 100 GHz and referred through the coupling ratio) to the chain's output noise in compare from 10 MHz to 10 GHz over its gain at 10 MHz, so it is an estimate and says so. With the phases held static the bootstrapped switches carry no boost, so the estimate overstates the switch noise, most at ss_cold.
+The measurement code in measure/ reads the ngspice raw files and refuses a short, truncated or garbled record, a missing vector or a wrong number of clock edges. An auto-zero phase runs from the closing edge of its short to the last simulated point at which both of the short's gates are still at their closed levels (within 0.2 % of vdd), since the driver lifts the gate by a few mV just before it falls. Stage 2's phase is split where stage 1's ends, and each part is judged alone. settle_ratio and the closing distances are taken over the phases of the judged cycles, and the two lead-in cycles, which start from the deck's initial state, are left to the startup row. A record in which a clock cycle closes az1 or az2 other than exactly once is refused. overshoot_pct is, for every phase whose largest excursion from its end value exceeds 50 mV, the swing back past the end value over the swing past it that follows that excursion, zero when the node never swings back or the swing past is under 1 mV. The fast and low-power benches print this figure unjudged. The az_ringing rows take overshoot_pct from the loop-step benches, where each stage output's ringing after a small step at its stage input is the largest swing past its end value, after its largest excursion x1, over x1, and a swing under 0.2 % of x1 reads zero. a1_close_mv and a2_close_mv are the distances of a1s - a1r and a2s - a2r from their stored values as each short closes. The noise figure adds the noise frozen on the stage 1 inputs when the shorts open (integrated from 1 kHz to 100 GHz and referred through the coupling ratio) to the chain's output noise in compare from 10 MHz to 10 GHz over its gain at 10 MHz, so it is an estimate and says so. With the phases held static the bootstrapped switches carry no boost, so the estimate overstates the switch noise, most at ss_cold.
 
 ## Layout
 
