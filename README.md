@@ -137,7 +137,7 @@ On a fresh machine with ngspice, the SKY130 PDK under $PDK_ROOT, `signoff` and P
     make          # fast bench at the typical corner, its figures and doc/fast_tt.png, and the core's layout
     make test     # pytest, then signoff run on every configuration in signoff/, then signoff/pending and the CPU time of every bench
 
-Both create a virtual environment in .venv with numpy, scipy, matplotlib and pytest from PyPI (requirements.txt). The layout script runs under the Python that carries klayout.db ($PYTHON_EXE). The logic needs Icarus Verilog, and skiaz_ctrl's flow needs Yosys, OpenROAD and the stock OpenROAD flow scripts in $FLOW_HOME. `make test` runs the flow once to give the speed-change bench its routed netlist (`make ctrl`, build/ctrl/skiaz_ctrl.spice), and the flow bench runs it again in its own folder. `.ci/run` installs Icarus if it is missing, checks that the other tools are present and runs `make test`.
+Both create a virtual environment in .venv with numpy, scipy, matplotlib and pytest from PyPI (requirements.txt). The layout script runs under the Python that carries klayout.db ($PYTHON_EXE). The logic needs Icarus Verilog, and skiaz_ctrl's flow needs Yosys, OpenROAD and the stock OpenROAD flow scripts in $FLOW_HOME. `make test` runs the flow once to give the speed-change bench its routed netlist (`make ctrl`, build/ctrl/skiaz_ctrl.spice), and the flow bench runs it again in its own folder. `.ci/run` installs Icarus if it is missing, checks that the other tools are present and runs the two commands above in order, `make` and then `make test`, so a main job that fails on a fresh clone fails CI.
 
 Records that are too long for CI are make targets, and their results are recorded in the notes named:
 
