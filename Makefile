@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 # post scripts run as python3 from PATH, so the environment's python3 must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all decks fast plot layout logic ctrl model timing speed phases test pytest signoff clean
+.PHONY: all decks fast plot layout wiring logic ctrl model timing speed phases test pytest signoff clean
 
 all: fast plot layout
 
@@ -37,6 +37,10 @@ plot: $(VENV)/bin/activate
 
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py build/gds/skiaz_core.gds doc/core_layout.png
+
+# wiring figures of the core from the latest sign-off run that extracted it
+wiring: $(VENV)/bin/activate
+	$(PYTHON) scripts/wiring.py
 
 logic:
 	python3 scripts/logic_bench.py
