@@ -35,6 +35,7 @@ PFET_Y = 15.5
 VDD_Y = PFET_Y + 7.5
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.4
+TWO_LAYER_PITCH = 0.42
 ROW_MARGIN = 1.2
 
 # every half's input and output track has the same kind of neighbour on both sides; vb has only
@@ -973,10 +974,12 @@ def track_spans(stubs, extra):
     return {net: (min(v) - 0.35, max(v) + 0.35) for net, v in xs.items()}
 
 
-def assign_tracks(stubs, extra):
+def assign_tracks(stubs, extra, upper=(), window=0.34, apart=1):
     """Left-edge track assignment: at one x an nfet stub's net must sit below a pfet stub's.
 
-    stubs are (x, net, from_below); extra are (x, net) that only stretch a net's track.
+    stubs are (x, net, from_below); extra are (x, net) that only stretch a net's track.  With
+    upper, nets that need m3 take only the even tracks, which are m3 in a two-layer channel,
+    and apart is how many tracks the lower net must sit below.
     """
     span = track_spans(stubs, extra)
     below = {net: set() for net in span}
@@ -984,15 +987,19 @@ def assign_tracks(stubs, extra):
     highs = [(x, net) for x, net, up in stubs if not up]
     for xa, a in lows:
         for xb, b in highs:
-            if a != b and abs(xa - xb) < 0.34:
+            if a != b and abs(xa - xb) < window:
                 below[b].add(a)
     track, index = {}, 0
     while len(track) < len(span):
-        ready = sorted((n for n in span if n not in track and below[n] <= set(track)),
+        ready = sorted((n for n in span if n not in track and
+                        all(track.get(a, index) <= index - apart for a in below[n])),
                        key=lambda n: span[n][0])
-        assert ready, "no track order for %s" % sorted(set(span) - set(track))
+        assert ready or index < max(track.values(), default=0) + apart + 1, \
+            "no track order for %s" % sorted(set(span) - set(track))
         end = None
         for net in ready:
+            if index % 2 and net in upper:
+                continue
             if end is None or span[net][0] > end + 0.8:
                 track[net] = index
                 end = span[net][1]
@@ -1000,14 +1007,16 @@ def assign_tracks(stubs, extra):
     return track, span
 
 
-def switch_row(layout, name, entries, width, ports, reach=(), deep=True, twins=None):
+def switch_row(layout, name, entries, width, ports, reach=(), deep=True, twins=None, layers=1):
     """Parts placed at their x (mirrored ones extend to the left), one channel, one deep n-well.
 
     ports are nets whose tracks reach x = 0 for a label, reach (x, net) stretches a track to a
     line from elsewhere.  Without deep the pfets sit in a plain n-well.  With twins, a map from
     each net right of the centre line to its mirror image, the tracks are assigned on the left
-    half and copied to the right, so both halves see the same neighbours.  Returns the row with
-    its tracks' y and its pfet row's y.
+    half and copied to the right, so both halves see the same neighbours.  With two layers the
+    channel's tracks alternate between m3 and m2 at little more than half the pitch, so every
+    stub across it is shorter; nets that end on m3 or m4 take the m3 tracks.  Returns the row
+    with its tracks' y and its pfet row's y.
     """
     block = Block(layout, name)
     placed = []
@@ -1038,26 +1047,35 @@ def switch_row(layout, name, entries, width, ports, reach=(), deep=True, twins=N
 
     lines = [s[:3] for s in stubs + p_stubs]
     ends = extra + [(x, net) for x, net, _ in tails]
+    options = {}
+    if layers == 2:
+        options = {"upper": {net for _, net in ends}, "window": 0.4, "apart": 2}
     if twins:
         center = width / 2
         shared = {net for x, net in [s[:2] for s in lines] + ends if x > center and net not in twins}
         track, _ = assign_tracks([s for s in lines if s[0] < center],
-                                 [e for e in ends if e[0] < center] + [(center, net) for net in shared])
+                                 [e for e in ends if e[0] < center] + [(center, net) for net in shared],
+                                 **options)
         track.update({net: track[twin] for net, twin in twins.items() if twin in track})
         span = track_spans(lines, ends)
     else:
-        track, span = assign_tracks(lines, ends)
-    cap_top = max([parts.n.cell.bbox().top / 1000 for parts, *_ in placed if parts.caps] + [0])
+        track, span = assign_tracks(lines, ends, **options)
+
+    # m3 keeps 1.34 um from the capacitors
+    cap_top = max([cap.y + cap.block.cell.bbox().top / 1000 for parts, *_ in placed for cap in parts.caps] + [0])
     first = max(n_top + 0.45, cap_top + 1.6)
-    y = {net: first + index * TRACK_PITCH for net, index in track.items()}
-    last = first + (max(track.values())) * TRACK_PITCH
+    pitch = TWO_LAYER_PITCH if layers == 2 else TRACK_PITCH
+    y = {net: first + index * pitch for net, index in track.items()}
+    on_m2 = {net for net, index in track.items() if layers == 2 and index % 2}
+    last = first + (max(track.values())) * pitch
     p_y = last - p_low + 0.45
     for parts, n, x0, mirror in placed:
         block.place(parts.p, x0, p_y, mirror)
 
     # tracks and stubs
     for net, (x0, x1) in span.items():
-        block.box(M3, max(0.0, x0), y[net] - TRACK_WIDTH / 2, x1, y[net] + TRACK_WIDTH / 2)
+        half = 0.07 if net in on_m2 else TRACK_WIDTH / 2
+        block.box(M2 if net in on_m2 else M3, max(0.0, x0), y[net] - half, x1, y[net] + half)
     lines = []
     for x, net, up, box in stubs + p_stubs:
         ty = y[net]
@@ -1074,14 +1092,26 @@ def switch_row(layout, name, entries, width, ports, reach=(), deep=True, twins=N
         if groups and groups[-1][0] == ty and x - groups[-1][2] < 0.47:
             groups[-1][2] = x
         else:
-            groups.append([ty, x, x])
-    for ty, x0, x1 in groups:
-        block.via1(x0, ty)
-        block.via2(x0, ty)
+            groups.append([ty, x, x, net])
+    for ty, x0, x1, net in groups:
+        if layers == 1:
+            block.via1(x0, ty)
+            block.via2(x0, ty)
+        else:
+            # narrow m2 pads, since pads of one row sit 0.44 um apart on neighbouring tracks
+            block.center_box(VIA1, x0, ty, 0.15, 0.15)
+            block.center_box(M1, x0, ty, 0.26, 0.32)
+            block.center_box(M2, x0, ty, 0.26, 0.32)
+            if net not in on_m2:
+                block.center_box(VIA2, x0, ty, 0.2, 0.2)
+                block.center_box(M2, x0, ty, 0.28, 0.37)
+                block.center_box(M3, x0, ty, 0.4, 0.4)
+        pads = (0.16, 0.185)
         if x1 > x0:
-            block.box(M1, x0 - 0.13, ty - 0.16, x1 + 0.07, ty + 0.16)
-            block.box(M2, x0 - 0.16, ty - 0.185, x1 + 0.07, ty + 0.185)
-            block.box(M3, x0 - 0.2, ty - 0.2, x1 + 0.2, ty + 0.2)
+            block.box(M1, x0 - 0.13, ty - pads[0], x1 + 0.07, ty + pads[0])
+            block.box(M2, x0 - 0.16, ty - pads[1], x1 + 0.07, ty + pads[1])
+            if net not in on_m2:
+                block.box(M3, x0 - 0.2, ty - 0.2, x1 + 0.2, ty + 0.2)
     for x, net, box in tails:
         block.box(M4, x - 0.25, box[1], x + 0.25, y[net] + 0.25)
         block.via3(x, y[net])
@@ -1252,7 +1282,7 @@ def core(layout):
     row = switch_row(layout, "switches", entries, width,
                      ["inp", "vref", "in", "inb", "ref", "refb"],
                      [(bus_x["s"], "fs"), (bus_x["r"], "fr"), (width - 0.25, "vref_in"),
-                      (width - 1.7, "vref")], twins=twins)
+                      (width - 1.7, "vref")], twins=twins, layers=2)
     p_y, rail_y = row.p_y, row.rail_y
     cc1_y = rail_y + 6.1
     stage1_y = cc1_y + 11.7
