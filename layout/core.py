@@ -1135,7 +1135,7 @@ def switch_row(layout, name, entries, width, ports, reach=(), deep=True, twins=N
                           nm(max(a, b) + HOLE_MARGIN), nm(p_y + hy1 + HOLE_MARGIN))
             well -= db.Region(hole)
     block.cell.shapes(layout.layer(*NWELL)).insert(well)
-    block.track_y, block.p_y, block.rail_y = y, p_y, rail_y
+    block.track_y, block.spans, block.on_m2, block.p_y, block.rail_y = y, span, on_m2, p_y, rail_y
     return block
 
 
@@ -1280,7 +1280,7 @@ def core(layout):
     s_x = [center + x for net, x, _ in cc1.bottoms if net == "s"]
     bus_x = {"s": min(s_x) - 0.8, "r": 2 * center - min(s_x) + 0.8}
     row = switch_row(layout, "switches", entries, width,
-                     ["inp", "vref", "in", "inb", "ref", "refb"],
+                     ["inp", "vref", "in", "inb"],
                      [(bus_x["s"], "fs"), (bus_x["r"], "fr"), (width - 0.25, "vref_in"),
                       (width - 1.7, "vref")], twins=twins, layers=2)
     p_y, rail_y = row.p_y, row.rail_y
@@ -1383,7 +1383,10 @@ def core(layout):
     top.box(M1, bias_left, bias_y + VSS_Y - 0.25, width + RING, bias_y + VSS_Y + 0.25)
 
     # ports
-    ports = [(net, M3, 0.3, row.track_y[net]) for net in ("inp", "vref", "in", "inb", "ref", "refb")]
+    # ref and refb are labelled where their tracks start, since a track stretched to the edge
+    # for a label would pass the signal half's switches only
+    ports = [(net, M2 if net in row.on_m2 else M3, max(0.3, row.spans[net][0] + 0.3), row.track_y[net])
+             for net in ("inp", "vref", "in", "inb", "ref", "refb")]
     for index, y in ((1, stage1_y), (2, stage2_y)):
         for net, name in (("az", "az%d"), ("azb", "az%db"), ("eq", "eq%d")):
             ports.append((name % index, M3, shift + 0.3, y + track_y(net)))
@@ -1395,7 +1398,7 @@ def core(layout):
         ("vdd", M4, 0.85, stage1_y + 20.0), ("vss", M1, -RING, stage1_y + 20.0),
     ]
     for name, layer, x, y in ports:
-        top.center_box(layer, x, y, 0.3, 0.3)
+        top.center_box(layer, x, y, 0.3, 0.14 if layer == M2 else 0.3)
         top.label(layer, name, x, y)
     return top
 
