@@ -1,3 +1,4 @@
+import functools
 import os
 import sys
 from pathlib import Path
@@ -96,20 +97,27 @@ class Block:
         for i in range(count):
             self.center_box(layer, start + 0.085 + i * pitch, y, 0.17, 0.17)
 
-    def via1(self, x, y):
+    def via1(self, x, y, m2=(0.32, 0.37)):
         self.center_box(VIA1, x, y, 0.15, 0.15)
         self.center_box(M1, x, y, 0.26, 0.32)
-        self.center_box(M2, x, y, 0.32, 0.37)
+        self.center_box(M2, x, y, *m2)
 
-    def via2(self, x, y):
+    def via2(self, x, y, m2=(0.32, 0.37)):
         self.center_box(VIA2, x, y, 0.2, 0.2)
-        self.center_box(M2, x, y, 0.32, 0.37)
+        self.center_box(M2, x, y, *m2)
         self.center_box(M3, x, y, 0.4, 0.4)
 
     def via3(self, x, y):
         self.center_box(VIA3, x, y, 0.2, 0.2)
         self.center_box(M3, x, y, 0.4, 0.4)
         self.center_box(M4, x, y, 0.5, 0.5)
+
+    def stack(self, x, y):
+        """m1 up to m4 on one spot."""
+        self.via1(x, y)
+        self.via2(x, y)
+        self.via3(x, y)
+        self.center_box(M3, x, y, 0.5, 0.5)
 
 
 class Placed:
@@ -235,8 +243,7 @@ def pfet_strip(layout):
     # the hd contact keeps 0.235 um from the diffusion and goes straight up to m2
     x, y = centers[3], w + 0.325
     poly_contact(block, x, y, pad_width=0.26, pad_height=0.35)
-    block.center_box(VIA1, x, y, 0.15, 0.15)
-    block.center_box(M2, x, y, 0.32, 0.37)
+    block.via1(x, y)
     block.pins["enb"] = (x - 0.16, y - 0.185, x + 0.16, y + 0.185)
 
     # source and drain regions
@@ -462,6 +469,14 @@ class StageCells:
         self.eq = eq_cell(layout, {"p": "y_s", "q": "y_r", "g": "eq"})
 
 
+def riser(block, x, rail, *tracks):
+    """m2 from a rail, through a via1, up to a via2 on each track."""
+    block.box(M2, x - 0.16, rail, x + 0.16, max(tracks, key=lambda y: abs(y - rail)))
+    block.via1(x, rail)
+    for y in tracks:
+        block.via2(x, y)
+
+
 def stage_row(layout, cells):
     """Both halves of one stage: slices s r r s0 | short_s eq short_r | r0 s s r.
 
@@ -470,18 +485,12 @@ def stage_row(layout, cells):
     """
     block = Block(layout, "stage")
     x = ROW_MARGIN
-    for key in ("s", "r", "r", "s0"):
-        block.place(cells.slices[key], x, 0)
-        x += cells.slices[key].width
-    block.place(cells.short_s, x, 0)
-    x += cells.short_s.width
-    block.place(cells.eq, x, 0)
-    block.center = x + cells.eq.width / 2
-    x += cells.eq.width + cells.short_r.width
-    block.place(cells.short_r, x, 0, mirror=True)
-    for key in ("r0", "s", "s", "r"):
-        block.place(cells.slices[key], x, 0)
-        x += cells.slices[key].width
+    for key in ("s", "r", "r", "s0", "short_s", "eq", "short_r", "r0", "s", "s", "r"):
+        cell, mirror = cells.slices.get(key) or getattr(cells, key), key == "short_r"
+        if key == "eq":
+            block.center = x + cell.width / 2
+        block.place(cell, x + cell.width if mirror else x, 0, mirror)
+        x += cell.width
     block.width = width = x + ROW_MARGIN
 
     # tracks, the shorts' and equalizer's ending past the centre
@@ -497,14 +506,9 @@ def stage_row(layout, cells):
 
     # supply tracks to the rails at both ends
     for x in (0.35, width - 0.35):
-        block.via2(x, track_y("vss"))
-        block.via2(x, track_y("vss_top"))
-        block.box(M2, x - 0.16, VSS_Y, x + 0.16, track_y("vss_top"))
-        block.via1(x, VSS_Y)
+        riser(block, x, VSS_Y, track_y("vss"), track_y("vss_top"))
     for x in (0.85, width - 0.85):
-        block.via2(x, track_y("vdd"))
-        block.box(M2, x - 0.16, track_y("vdd"), x + 0.16, VDD_Y)
-        block.via1(x, VDD_Y)
+        riser(block, x, VDD_Y, track_y("vdd"))
     return block
 
 
@@ -641,6 +645,14 @@ def gap_item(layout, name, width):
     return block
 
 
+def supply_drop(layout, name):
+    """m1 from the pfet row's vdd rail down to a pin for the channel."""
+    block = gap_item(layout, name, 0.26)
+    block.box(M1, 0, -0.85, 0.26, SWITCH_RAIL_Y)
+    block.pins["vdd"] = (0, -0.85, 0.26, -0.55)
+    return block
+
+
 class Row:
     """Items placed left to right, their diffusions as close as their gate contacts allow.
 
@@ -689,6 +701,15 @@ def pair(lower, upper, key, n_item, p_item, gap=0.0):
     return lower.put(key, n_item, x), upper.put(key, p_item, x)
 
 
+def via3_array(block, corner, size):
+    """via3 at a 0.8 um pitch over a square top plate whose corners sit at corner and corner + size."""
+    count = int((size - 0.8) / 0.8 + 1e-6) + 1
+    start = corner + size / 2 - (count - 1) * 0.4
+    for i in range(count):
+        for j in range(count):
+            block.center_box(VIA3, start + 0.8 * i, start + 0.8 * j, 0.2, 0.2)
+
+
 def mim(layout, name, size, bottom):
     """A square cap_mim_m3_1 with its lower left corner at the origin and its top plate on m4.
 
@@ -698,11 +719,7 @@ def mim(layout, name, size, bottom):
     """
     block = Block(layout, name)
     block.box(CAPM, 0, 0, size, size)
-    count = int((size - 0.8) / 0.8 + 1e-6) + 1
-    start = size / 2 - (count - 1) * 0.4
-    for i in range(count):
-        for j in range(count):
-            block.center_box(VIA3, start + 0.8 * i, start + 0.8 * j, 0.2, 0.2)
+    via3_array(block, 0, size)
     block.pins["top"] = (0.1, 0.1, size - 0.1, size - 0.1)
     block.box(M4, *block.pins["top"])
     if bottom == "rail":
@@ -732,15 +749,12 @@ class SwitchParts:
             net[inner] = name + "_" + inner
         self.name, self.nets = name, net
 
-        def lower(key, kind, w, nets, gates, sides, contacts):
+        def lower(key, kind, w, nets, gates, sides, contacts, channel="up", gate_side=None):
             return strip(layout, name + "_" + key, kind, w, [net[n] for n in nets],
                          [net[g] for g in gates], sides, {net[g]: c for g, c in contacts.items()},
-                         "up", rail=VSS_Y)
+                         channel, gate_side=gate_side, rail=VSS_Y if channel == "up" else SWITCH_RAIL_Y)
 
-        def upper(key, kind, w, nets, gates, sides, contacts, gate_side=None):
-            return strip(layout, name + "_" + key, kind, w, [net[n] for n in nets],
-                         [net[g] for g in gates], sides, {net[g]: c for g, c in contacts.items()},
-                         "down", gate_side=gate_side, rail=SWITCH_RAIL_Y)
+        upper = functools.partial(lower, channel="down")
 
         # plain gate, dummies and plate gate, each nfet under its pfet
         if width > 2:
@@ -780,7 +794,7 @@ class SwitchParts:
             ("casc", upper("casc", "n", 1.0, ["gate", "mid"], ["vdd"], ["down", "down"], {"vdd": "right"},
                            gate_side="up"), 2 * HOLE_MARGIN + 0.84),
             ("mid_tap", tap_column(layout, name + "_mid_tap", "p", 1.0, net["mid"], "down"), 0.3),
-            ("drop", gap_item(layout, name + "_drop", 0.26), HOLE_MARGIN + 0.5),
+            ("drop", supply_drop(layout, name + "_drop"), HOLE_MARGIN + 0.5),
         ]
 
         # boost delay, nor, two inverters, nor and nand
@@ -845,7 +859,7 @@ class SwitchParts:
             found = [(p.pin_x(pin), pin[2:] if pin.startswith("g_") else pin, up)
                      for row, up in ((low, True), (high, False)) for p, pin in stubs(row)]
             gate = (high.placed["main"].pin("g_" + net["gate"])[0] + high.placed["casc"].pin(net["gate"])[2]) / 2
-            found += [(gate, net["gate"], False), (high.placed["drop"].x + 0.13, "vdd", False)]
+            found.append((gate, net["gate"], False))
             try:
                 track, _ = assign_tracks(found, [])
             except AssertionError:
@@ -898,12 +912,6 @@ class SwitchParts:
         self.p.box(M1, *self.p.pins[net["gate"]])
         self.p_stubs.append((Placed(self.p, 0, 0, False), net["gate"]))
 
-        # supply drop for the charge device
-        x = p["drop"].x + 0.13
-        self.p.box(M1, x - 0.13, -0.85, x + 0.13, SWITCH_RAIL_Y)
-        self.p.pins["vdd"] = (x - 0.13, -0.85, x + 0.13, -0.55)
-        self.p_stubs.append((Placed(self.p, 0, 0, False), "vdd"))
-
         # boot capacitor over the pull-down, its top plate down onto the top plate well's tap 1.2 um
         # clear of its bottom plate; the logic's loads over the logic
         tap_x = tap.pin_x(net["top"])
@@ -915,17 +923,11 @@ class SwitchParts:
             cap = self.n.place(mim(layout, "%s_%s" % (name, key), size, bottom), x,
                                -1.75 if bottom == "side" else VSS_Y + 0.25)
             self.caps.append(cap)
-            if top_net:
-                self.n_tails.append((cap, "top", net[top_net]))
-            if bottom_net:
-                self.n_tails.append((cap, "bottom", net[bottom_net]))
+            self.n_tails += [(cap, pin, net[end]) for pin, end in (("top", top_net), ("bottom", bottom_net)) if end]
         plate = self.caps[0].pin("top")
         y = 1.4
         self.n.box(M4, plate[2] - 0.5, y - 0.25, tap_x + 0.25, y + 0.25)
-        self.n.via3(tap_x, y)
-        self.n.via2(tap_x, y)
-        self.n.via1(tap_x, y)
-        self.n.center_box(M3, tap_x, y, 0.5, 0.5)
+        self.n.stack(tap_x, y)
         close_gaps(self.n)
         close_gaps(self.p)
         self.n.width, self.p.width = low.end(), high.end()
@@ -954,14 +956,11 @@ class BiasParts:
         decap = row.add("decap", strip(layout, "bias_decap", "p", 2.0, ["vdd"] * 5, ["vb"] * 4,
                                        ["rail"] * 5, {"vb": "right"}, "down", l=2.0,
                                        rail=SWITCH_RAIL_Y))
-        drop = row.add("drop", gap_item(layout, "bias_drop", 0.26), gap=0.5)
+        drop = row.add("drop", supply_drop(layout, "bias_drop"), gap=0.5)
         row.commit()
         g, v = diode.pin("g_vb"), diode.pin("vb")
         self.p.box(M1, v[0], min(g[1], v[1]), g[2], max(g[3], v[3]))
-        x = drop.x + 0.13
-        self.p.box(M1, x - 0.13, -0.85, x + 0.13, SWITCH_RAIL_Y)
-        self.p.pins["vdd"] = (x - 0.13, -0.85, x + 0.13, -0.55)
-        self.p_stubs = [(diode, "vb"), (decap, "g_vb"), (Placed(self.p, 0, 0, False), "vdd")]
+        self.p_stubs = [(diode, "vb"), (decap, "g_vb"), (drop, "vdd")]
         close_gaps(self.p)
         self.p.width = row.end()
         self.width = max(self.n.width, self.p.width)
@@ -1014,9 +1013,8 @@ def switch_row(layout, name, entries, width, ports, reach=(), deep=True, twins=N
     line from elsewhere.  Without deep the pfets sit in a plain n-well.  With twins, a map from
     each net right of the centre line to its mirror image, the tracks are assigned on the left
     half and copied to the right, so both halves see the same neighbours.  With two layers the
-    channel's tracks alternate between m3 and m2 at little more than half the pitch, so every
-    stub across it is shorter; nets that end on m3 or m4 take the m3 tracks.  Returns the row
-    with its tracks' y and its pfet row's y.
+    tracks alternate between m3 and m2 at 0.42 um, and nets that end on m3 or m4 take m3.
+    Returns the row with its tracks' y and its pfet row's y.
     """
     block = Block(layout, name)
     placed = []
@@ -1026,30 +1024,25 @@ def switch_row(layout, name, entries, width, ports, reach=(), deep=True, twins=N
     def transform(x, mirror, x0):
         return x0 - x if mirror else x0 + x
 
-    # stubs from the nfet row, tails from its capacitors
-    stubs, tails, extra = [], [], [(0.25, net) for net in ports] + list(reach)
-    for parts, n, x0, mirror in placed:
-        for item, pin in parts.n_stubs:
-            box = Placed(item.block, transform(item.x, mirror, x0), 0, mirror).pin(pin)
-            stubs.append(((box[0] + box[2]) / 2, pin[2:] if pin.startswith("g_") else pin, True, box))
-        for cap, pin, net in parts.n_tails:
-            box = Placed(cap.block, transform(cap.x, mirror, x0), cap.y, mirror).pin(pin)
-            tails.append(((box[0] + box[2]) / 2, net, box))
-    n_top = max(b[3] for *_, b in stubs)
+    # stubs from both rows, the pfet row's placed at y = 0 for now, and tails from the capacitors
+    def collect(kind, up):
+        found = []
+        for parts, n, x0, mirror in placed:
+            for item, pin, *net in getattr(parts, kind):
+                box = Placed(item.block, transform(item.x, mirror, x0), item.y, mirror).pin(pin)
+                net = net[0] if net else pin[2:] if pin.startswith("g_") else pin
+                found.append(((box[0] + box[2]) / 2, net, up, box))
+        return found
 
-    # pfet stubs, placed at y = 0 for now
-    p_stubs = []
-    for parts, n, x0, mirror in placed:
-        for item, pin in parts.p_stubs:
-            box = Placed(item.block, transform(item.x, mirror, x0), 0, mirror).pin(pin)
-            p_stubs.append(((box[0] + box[2]) / 2, pin[2:] if pin.startswith("g_") else pin, False, box))
+    stubs, p_stubs = collect("n_stubs", True), collect("p_stubs", False)
+    tails = [(x, net, box) for x, net, _, box in collect("n_tails", True)]
+    extra = [(0.25, net) for net in ports] + list(reach)
+    n_top = max(b[3] for *_, b in stubs)
     p_low = min(b[1] for *_, b in p_stubs)
 
     lines = [s[:3] for s in stubs + p_stubs]
     ends = extra + [(x, net) for x, net, _ in tails]
-    options = {}
-    if layers == 2:
-        options = {"upper": {net for _, net in ends}, "window": 0.4, "apart": 2}
+    options = {"upper": {net for _, net in ends}, "window": 0.4, "apart": 2} if layers == 2 else {}
     if twins:
         center = width / 2
         shared = {net for x, net in [s[:2] for s in lines] + ends if x > center and net not in twins}
@@ -1093,23 +1086,15 @@ def switch_row(layout, name, entries, width, ports, reach=(), deep=True, twins=N
             groups[-1][2] = x
         else:
             groups.append([ty, x, x, net])
+    # narrow m2 pads in two layers, since pads of one row sit 0.44 um apart on neighbouring tracks
+    narrow = layers == 2
     for ty, x0, x1, net in groups:
-        if layers == 1:
-            block.via1(x0, ty)
-            block.via2(x0, ty)
-        else:
-            # narrow m2 pads, since pads of one row sit 0.44 um apart on neighbouring tracks
-            block.center_box(VIA1, x0, ty, 0.15, 0.15)
-            block.center_box(M1, x0, ty, 0.26, 0.32)
-            block.center_box(M2, x0, ty, 0.26, 0.32)
-            if net not in on_m2:
-                block.center_box(VIA2, x0, ty, 0.2, 0.2)
-                block.center_box(M2, x0, ty, 0.28, 0.37)
-                block.center_box(M3, x0, ty, 0.4, 0.4)
-        pads = (0.16, 0.185)
+        block.via1(x0, ty, (0.26, 0.32) if narrow else (0.32, 0.37))
+        if net not in on_m2:
+            block.via2(x0, ty, (0.28, 0.37) if narrow else (0.32, 0.37))
         if x1 > x0:
-            block.box(M1, x0 - 0.13, ty - pads[0], x1 + 0.07, ty + pads[0])
-            block.box(M2, x0 - 0.16, ty - pads[1], x1 + 0.07, ty + pads[1])
+            block.box(M1, x0 - 0.13, ty - 0.16, x1 + 0.07, ty + 0.16)
+            block.box(M2, x0 - 0.16, ty - 0.185, x1 + 0.07, ty + 0.185)
             if net not in on_m2:
                 block.box(M3, x0 - 0.2, ty - 0.2, x1 + 0.2, ty + 0.2)
     for x, net, box in tails:
@@ -1153,9 +1138,7 @@ def mim_unit(layout, name, via, lip, dummy=False):
     block.box(CAPM, -half, -half, half, half)
     depth = 0.45 if lip == "via2" else 0.8
     block.box(M3, -half - 0.14, -half - depth, half + 0.14, half + 0.14)
-    for i in range(6):
-        for j in range(6):
-            block.center_box(VIA3, -2.0 + 0.8 * i, -2.0 + 0.8 * j, 0.2, 0.2)
+    via3_array(block, -half, UNIT)
     block.box(M4, -2.4, -2.4, 2.4, 2.4)
     if lip == "via2":
         block.center_box(VIA2, via, -half - 0.25, 0.2, 0.2)
@@ -1242,8 +1225,11 @@ def guard_ring(block, x0, y0, x1, y1):
         block.column(MCON, 0.36, x, y0 + 0.25, y1 - 0.25)
 
 
-def vline(block, x, y0, y1):
+def strap(block, x, y0, y1, *landings):
+    """An m4 line from y0 to y1, with a via3 onto m3 at each landing."""
     block.box(M4, x - 0.25, y0, x + 0.25, y1)
+    for y in landings:
+        block.via3(x, y)
 
 
 def core(layout):
@@ -1314,9 +1300,7 @@ def core(layout):
         xs = [center + x for net, x, _ in cc1.bottoms if net == side] + [bus_x[side]]
         top.box(M3, min(xs) - 0.2, bus_y[side] - 0.2, max(xs) + 0.2, bus_y[side] + 0.2)
         y = row.track_y[half(side, "fs", "fr")]
-        vline(top, bus_x[side], y, bus_y[side])
-        top.via3(bus_x[side], y)
-        top.via3(bus_x[side], bus_y[side])
+        strap(top, bus_x[side], y, bus_y[side], y, bus_y[side])
     for net, x, y in cc1.bottoms:
         top.box(M2, center + x - 0.15, bus_y[net], center + x + 0.15, cc1_y + y)
         top.via2(center + x, bus_y[net])
@@ -1325,53 +1309,37 @@ def core(layout):
         top.via1(center + x, rail_y)
 
     # the reference half's input switch pin onto vref
-    x = width - 1.7
-    vline(top, x, row.track_y["vref_in"], row.track_y["vref"])
-    for net in ("vref_in", "vref"):
-        top.via3(x, row.track_y[net])
+    ends = row.track_y["vref_in"], row.track_y["vref"]
+    strap(top, width - 1.7, *ends, *ends)
 
     # Cc1 top plates to stage 1's inputs
     for net, x in cc1.tops:
         y = stage1_y + track_y(half(net, "a_s", "a_r"))
-        vline(top, center + x, cc1_y + cc1.top_y - 0.2, y)
-        top.via3(center + x, y)
+        strap(top, center + x, cc1_y + cc1.top_y - 0.2, y, y)
 
     # stage 1's outputs to Cc2's bottom plates, its dummies to stage 1's vss track
     lip = cc2_y + cc2.lip_y
-    for net, x in cc2.bottoms:
-        y = stage1_y + track_y(half(net, "y_s", "y_r"))
-        vline(top, center + x, y, lip)
-        top.via3(center + x, y)
-    for x in cc2.dummies:
-        y = stage1_y + track_y("vss")
-        vline(top, center + x, y, lip)
-        top.via3(center + x, y)
+    for net, x in cc2.bottoms + [("vss", x) for x in cc2.dummies]:
+        y = stage1_y + track_y({"s": "y_s", "r": "y_r"}.get(net, net))
+        strap(top, center + x, y, lip, y)
 
     # Cc2 top plates to stage 2's inputs
     for net, x in cc2.tops:
         y = stage2_y + track_y(half(net, "a_s", "a_r"))
-        vline(top, center + x, cc2_y + 2.2, y)
-        top.via3(center + x, y)
+        strap(top, center + x, cc2_y + 2.2, y, y)
 
     # enables and bias shared by both stages
     for x, net in ((shift + 1.65, "en"), (shift + 2.45, "enb")):
         ys = [stage1_y + track_y(net), stage2_y + track_y(net)]
-        vline(top, x, ys[0], ys[1])
-        for y in ys:
-            top.via3(x, y)
+        strap(top, x, ys[0], ys[1], *ys)
     ys = [bias_y + bias_row.track_y["vb"], stage1_y + track_y("vb"), stage2_y + track_y("vb")]
-    vline(top, vb_x, ys[0], ys[-1])
-    for y in ys:
-        top.via3(vb_x, y)
+    strap(top, vb_x, ys[0], ys[-1], *ys)
 
     # vdd straps at both edges, the stage rails stretched out to them
     for x in (0.85, width - 0.85):
-        vline(top, x, rail_y, stage2_y + VDD_Y)
+        strap(top, x, rail_y, stage2_y + VDD_Y)
         for y in (rail_y, stage1_y + VDD_Y, stage2_y + VDD_Y):
-            top.via1(x, y)
-            top.via2(x, y)
-            top.via3(x, y)
-            top.center_box(M3, x, y, 0.5, 0.5)
+            top.stack(x, y)
     top.via3(width - 0.85, bias_y + bias_row.track_y["vdd"])
     for y in (stage1_y, stage2_y):
         top.box(M1, 0.6, y + VDD_Y - 0.25, width - 0.6, y + VDD_Y + 0.25)
@@ -1390,13 +1358,9 @@ def core(layout):
     for index, y in ((1, stage1_y), (2, stage2_y)):
         for net, name in (("az", "az%d"), ("azb", "az%db"), ("eq", "eq%d")):
             ports.append((name % index, M3, shift + 0.3, y + track_y(net)))
-    ports += [
-        ("en", M3, shift + 0.3, stage1_y + track_y("en")),
-        ("enb", M3, shift + 0.3, stage1_y + track_y("enb")),
-        ("y2s", M3, shift + 0.3, stage2_y + track_y("y_s")),
-        ("y2r", M3, shift + 0.3, stage2_y + track_y("y_r")),
-        ("vdd", M4, 0.85, stage1_y + 20.0), ("vss", M1, -RING, stage1_y + 20.0),
-    ]
+    ports += [(name, M3, shift + 0.3, y + track_y(net)) for name, y, net in (
+        ("en", stage1_y, "en"), ("enb", stage1_y, "enb"), ("y2s", stage2_y, "y_s"), ("y2r", stage2_y, "y_r"))]
+    ports += [("vdd", M4, 0.85, stage1_y + 20.0), ("vss", M1, -RING, stage1_y + 20.0)]
     for name, layer, x, y in ports:
         top.center_box(layer, x, y, 0.3, 0.14 if layer == M2 else 0.3)
         top.label(layer, name, x, y)
