@@ -4,7 +4,7 @@ from pathlib import Path
 # switch nodes by their prefix in Magic's flat netlist
 IN_SWITCHES = {"signal": "xs_xin_", "reference": "xr_xin_"}
 SWITCHES = ["xs_xin_", "xr_xin_", "xs_xref_", "xr_xref_"]
-PLATES = {"s": "fs", "r": "fr"}
+PLATES = ["fs", "fr"]
 PHASES = ["in", "inb", "ref", "refb", "az1", "az1b"]
 
 # each stage node's own coupling capacitor only adds to that capacitor, so it is left out
@@ -81,9 +81,9 @@ def figures(wiring):
                      BUDGET["switch"]))
 
     # into each far plate from the nets that switch near the sampling instant
-    wiring.need(*PLATES.values(), *PHASES)
+    wiring.need(*PLATES, *PHASES)
     switching = set(PHASES).union(*(wiring.inner(prefix) for prefix in SWITCHES))
-    for plate in PLATES.values():
+    for plate in PLATES:
         rows.append(("into %s from switching nets" % plate, wiring.between([plate], switching), BUDGET["plate"]))
 
     # the same net, or a switch node and its mirror, into the two plates

@@ -110,7 +110,7 @@ Every figure below comes from one `make test` (pytest, then `signoff run` on sig
 
 signoff/core.toml ends in SIGNOFF PASS: zero DRC errors, an LVS match, the extraction and core_decide on the extracted core, and its planted layout fault is caught by LVS. signoff/skiaz.toml ends in SIGNOFF OPEN with the rows marked pending above, and its three planted faults are caught: the swapped latch outputs by decide_typical (10 wrong decisions at tt), the signal half's input dummies drawn at full size by model_offset (1.5 mV at ss_cold, vref 0.9 V) and the one-flop speed synchronizer by logic_bench (3625 failed checks).
 
-The offset row is met on the schematic at every corner (1.21, 1.79 and 2.37 mV at tt, ss_cold and ff_hot, `signoff sim signoff/skiaz.toml offset` at commit b6c1597 before the core was drawn, and 1.71 mV at ss_cold with the present bias, the same command with `--schematic` on this design), and the extracted core misses it at ss_cold. Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the extracted wiring on the stage outputs lowers (doc/attempts/offset.md). The ripple stretch row makes one wrong decision at ss_cold, vref 0.9 V: the +5 mV decision after a 0.3 V level, which the fast bench decides right without ripple. The noise figure is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
+The offset row is met on the schematic at every corner (1.21, 1.79 and 2.37 mV at tt, ss_cold and ff_hot, `signoff sim signoff/skiaz.toml offset` at commit b6c1597 before the core was drawn, and 1.71 mV at ss_cold with the present bias, the same command with `--schematic` on this design), and the extracted core misses it at ss_cold. With the shorter switch channel of 2ef2374 the ss_cold figure is 3.99 mV (mean -0.90 mV, sigma 1.03 mV), against 5.31 mV with the layout of 59c3467, both from `signoff sim signoff/skiaz.toml offset --corner ss_cold` on the extracted core with the same decks and seed; tt and ff_hot were not rerun with the new layout. Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the extracted wiring on the stage outputs lowers (doc/attempts/offset.md). The ripple stretch row makes one wrong decision at ss_cold, vref 0.9 V: the +5 mV decision after a 0.3 V level, which the fast bench decides right without ripple. The noise figure is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
 
 ## Block figures
 
@@ -175,11 +175,11 @@ layout/core.py draws skiaz_core with klayout.db. `make layout` writes build/gds/
 
 ![skiaz_core layout](doc/core_layout.png)
 
-The core measures 98.2 × 98.0 µm (9623 µm² by signoff's count) inside a p-tap guard ring on vss. The signal and reference halves are mirrored about a vertical centre line, and the signal runs from the bottom up.
+The core measures 98.2 × 94.1 µm (9248 µm² by signoff's count) inside a p-tap guard ring on vss. The signal and reference halves are mirrored about a vertical centre line, and the signal runs from the bottom up.
 
 | Region | Contents |
 |---|---|
-| switch row | the four bootstrapped switches, the signal half's at the left and the reference half's mirrored at the right, nfets below a channel of m3 tracks and pfets above it; one deep n-well under the pfet row holds the isolated p-wells of each main switch (tied to its boot capacitor's bottom plate) and of each gate pull-down cascode, and each switch's boot pfets sit in an n-well of their own tied to the top plate |
+| switch row | the four bootstrapped switches, the signal half's at the left and the reference half's mirrored at the right, nfets below a channel of tracks that alternate between m3 and m2 at a 0.42 µm pitch and pfets above it; one deep n-well under the pfet row holds the isolated p-wells of each main switch (tied to its boot capacitor's bottom plate) and of each gate pull-down cascode, and each switch's boot pfets sit in an n-well of their own tied to the top plate |
 | Cc1 | 2 × 8 units of 5 × 5 µm cap_mim_m3_1, rows s r r s s r and r s s r r s between dummy columns, with the bias on a short row beside it |
 | stage 1 | slices s r r s0, short s, equalizer, short r, slices r0 s s r, with a band of m3 tracks between the nfet and pfet rows |
 | Cc2 | 1 × 10 units, s r r s s r r s between two dummies |
@@ -190,6 +190,24 @@ Counted from the centre, the signal half's slices sit at −4, −1, 2 and 3 and
 signoff/core.toml signs the drawn core off on its own: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, a capacitance-only extraction, and core_decide (the wrong signs of y2s - y2r at the strobe, core alone with ideal phases) on the extracted netlist. In signoff/skiaz.toml the core is simulated as extracted in every row, and the other blocks as schematics with estimated wire loads between them.
 
 The extracted wiring is far above the schematic's former estimates (61 fF on f, 70 fF on a1, 113 fF on y1, 58 fF on a2 and 92 fF on y2, against 3 to 8 fF), and the coupling between each stage's input and output lowers the chain's gain: in core_decide at tt the smallest y2s - y2r at ±5 mV falls from 105 mV on the schematic to 71 mV extracted (the run at efc595b).
+
+### Wiring figures
+
+`make wiring` runs scripts/wiring.py on the newest extracted core under build/signoff (the netlists/skiaz_core.spice of any `signoff run` or `signoff sim` that extracted it), and `python3 scripts/wiring.py NETLIST` on a given one. It sums Magic's wiring capacitors and prints each figure beside its budget, marking those over it. A missing netlist or net, or a capacitor line it cannot read, stops it with an error. signoff does not judge these figures.
+
+| Figure | Budget (fF) | 59c3467 | 2ef2374 |
+|---|---|---|---|
+| in switch, inner nodes, signal / reference half | 30 | 67.9 / 67.2 | 58.5 / 58.5 |
+| into fs / fr from in, inb, ref, refb, az1, az1b and the switches' inner nodes | 2 | 10.8 / 10.1 | 9.9 / 9.3 |
+| worst difference of one net's coupling into fs and fr | 0.1 | 0.48 (ref) | 0.38 (in) |
+| y1s / y1r, without the coupling to its own a2 | 50 | 103.5 / 104.1 | 103.5 / 104.1 |
+| y2s / y2r | 50 | 92.0 / 93.6 | 92.0 / 93.6 |
+| a1s / a1r, without the coupling to its own f | 20 | 56.2 / 58.5 | 56.2 / 58.5 |
+| a2s / a2r, without the coupling to its own y1 | 20 | 48.8 / 49.1 | 48.8 / 49.1 |
+| y1 to a1, y2 to a2, worst of both halves | 2 | 9.6, 9.5 | 9.6, 9.5 |
+| y1s to y1r, y2s to y2r | 2 | 11.6, 9.4 | 11.6, 9.4 |
+
+Both columns are from `signoff run signoff/core.toml --only drc,lvs,pex` on the extracted layout at the named commit. At 2ef2374 the switch channel runs on alternating m3 and m2 tracks 0.42 µm apart, which brought the pfet row 4.2 µm closer to the nfet row, and ref and refb are labelled where their tracks start. Doubling that pitch in a trial added 11.5 fF to each in switch, about 1.5 fF for each µm of channel height, so only about 13 fF of the 58.5 fF scales with the channel's present height of about 8.5 µm, and the rest lies in the tracks' length and in the devices' own bars, gate heads and capacitor plates. Every figure is still over its budget. The in switch's boost logic (late, boot, bootb, boot2, track and trackb) carries 38.8 fF, since each of its gates has its nfet below the channel and its pfet above it, so the next step for the 30 fF budget is a boot circuit whose logic sits in one row with its own short wiring.
 
 ## CPU time
 
@@ -215,6 +233,6 @@ The logic and flow benches run no ngspice. The flow takes about 55 s and 66 CPU 
 
 Every figure not met is listed in signoff/pending, which CI prints. Every part of the specification is built. doc/design_review.rst holds the design reviews and the test or run for each finding, doc/failures.md the design failures met so far with their causes and fixes, doc/attempts/ the recorded attempts at rows still missed, and doc/crossings.md the runs at the crossings of the supply, temperature and passive ranges.
 
-The offset row is missed at ss_cold on the extracted core. Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the 90 to 114 fF of wiring on each extracted stage output lowers (doc/attempts/offset.md). Closing it needs stage outputs with far less wiring or a latch input that is auto-zeroed too, which changes the plan. The fast settle row is missed at ss_cold, where the first window follows the vref pin's recovery from the deck's far start through the bench's 1 kOhm. In low-power mode at ss_cold a near level that arrives 20 ns before the edge after a full-range level is still misread, because one slice's gm cannot recover in time, so the low-power setup time at that corner is longer than 20 ns.
+The offset row is missed at ss_cold on the extracted core, with 3.99 mV at 2ef2374. At ss_cold the latch is strobed about 0.3 ns after `in` falls, while the in switch's main gate falls and its plate is reset 0.2 to 0.4 ns later, during the latch's regeneration ("Residual offset at ss_cold on the extracted core", section "The in switch's opening sequence"). Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the 90 to 114 fF of wiring on each extracted stage output lowers (doc/attempts/offset.md). Closing it needs stage outputs with far less wiring or a latch input that is auto-zeroed too, which changes the plan. The fast settle row is missed at ss_cold, where the first window follows the vref pin's recovery from the deck's far start through the bench's 1 kOhm. In low-power mode at ss_cold a near level that arrives 20 ns before the edge after a full-range level is still misread, because one slice's gm cannot recover in time, so the low-power setup time at that corner is longer than 20 ns.
 
 The model_offset row is met with no margin at ss_cold, vref 1.4 V, where the model's 0.125 mV and the transistors' -0.375 mV differ by exactly the 0.5 mV limit. The model gives both halves the signal half's measured steps, so it cannot follow the 0.25 to 0.75 mV by which the transistors' offset without mismatch moves with vref, which comes from differences between the two drawn halves.

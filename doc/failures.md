@@ -81,3 +81,15 @@ The offset row, met on the schematic at every corner, reads 5.34 mV at ss_cold o
 ## Reset mask shortened by a change of speed
 
 In the first skiaz_ctrl a change of speed reloaded the valid mask with CHANGE_MASK even when more of the reset mask was left, so a speed request held through reset could raise valid before RESET_MASK captures had passed. The defaults of that version (2 and 3) could not reach it, because the earliest change comes at the second edge after reset, but the self-checking bench with CHANGE_MASK 2 and RESET_MASK 6 reported 400 failures, each valid high right after reset. The mask is now reloaded only when the change would lengthen it, and the bench passes with the mask pairs (2, 3), (2, 6), (1, 2), (4, 5), (1, 7) and (5, 6). The bench also showed that RESET_MASK must exceed CHANGE_MASK, since reset drops speed at any point of a cycle (31 failures with 3 and 3).
+
+## Via pads on a 0.42 um two-layer switch channel
+
+The switch channel was first packed with its m3 and m2 tracks 0.42 um apart and via pads turned on their side (0.32 um wide, 0.26 um tall), and Magic found 128 m1 spacing errors: a stub ran 0.31 um from another net's wider pad, and stub ends stood 0.03 um past the pads. The pads are upright again, the m2 pads are narrowed to 0.26 um, and an nfet stub's net that lies within 0.4 um of a pfet stub's now sits at least two tracks below it. A window of 0.47 um made that order cyclic and left no track assignment.
+
+## Channel moved down onto the boot capacitor
+
+Lowering the switch channel to 0.5 um above the boot capacitors' bottom plates failed capm.11 and capm.2b (m3 within 1.34 um of a MIM capacitor and 1.2 um of its bottom plate) and gained only 0.2 fF on each in switch. The first track keeps 1.6 um above the capacitors, now measured from the capacitors themselves rather than from the tallest device of the row.
+
+## Port label on an m2 track
+
+With ref and refb labelled where their tracks start, the track assignment put both nets on m2 tracks, and the m3 labels made two floating m3 pads: LVS found each port without its 14 gates, and DRC found m3 spacing and area errors. A port on an m2 track is now labelled on m2.

@@ -14,6 +14,34 @@ The StrongARM latch compares y2s with y2r directly, so its own offset reaches th
 
 The cross inverter went from 0.7 to 0.85 of the self-shorted one, which raises each stage's differential gain by about 17 % (stage-pair estimate from the schematic's dm_gain and cm_gain). The pair's differential conductance stayed positive in all 30 draws at ss_cold in both modes (stage_mismatch, least ratio 0.67), but the offset figure is 5.64 mV, so the chain's gain is not what sets it either. The change was not kept.
 
+## Attempt 4: a shorter switch channel
+
+The switch row's channel now runs on m3 and m2 tracks in turn, 0.42 um apart, so the pfet row sits 4.2 um closer to the nfet row, and ref and refb are labelled where their tracks start. The in switch's inner nodes carry 58.5 fF of wiring instead of 67.9 fF, against a budget of 30 fF, and the stage nodes are unchanged (the wiring figures in the README's Layout section).
+
+`signoff sim signoff/skiaz.toml offset --corner ss_cold` on the extracted core reads 5.31 mV with the layout of 59c3467 (mean 0.47 mV, sigma 1.61 mV) and 3.99 mV with that of 2ef2374 (mean -0.90 mV, sigma 1.03 mV, samples from -2.875 to 0.875 mV). Both runs use the same decks, seed and samples, with only the extracted core changed. Magic numbers the devices in another order once the layout changes, so a sample's draw lands on other devices and samples of the same number are not comparable between the two layouts.
+
+## The in switch's opening sequence
+
+Two samples of opposite sign from each of those runs were rerun by hand from copies of their run folders, with SPICE_USERINIT_DIR set to the configuration's spice folder. Unmodified copies reproduced signoff's figures (-3.125 and 2.625 mV for samples 1 and 4 at 59c3467, -2.375 and 0.875 mV for samples 1 and 8 at 2ef2374), and the probed copies, which only save more nodes, gave the same. Each figure below is the mean over the 36 cycles after the lead-in, taken at the moment `in` falls through vdd/2.
+
+| Layout, sample (offset) | track falls | lclk rises | trackb rises | bootb rises | gate under fs + 0.35 V | plate under 0.1 V | latch outputs split |
+|---|---|---|---|---|---|---|---|
+| 59c3467, 1 (-3.125 mV) | 0.285 | 0.323 | 0.500 | 0.502 | 0.589 | 0.640 | 0.876 |
+| 59c3467, 4 (2.625 mV) | 0.237 | 0.294 | 0.495 | 0.536 | 0.639 | 0.685 | 0.839 |
+| 2ef2374, 1 (-2.375 mV) | 0.228 | 0.308 | 0.413 | 0.439 | 0.522 | 0.572 | 0.862 |
+| 2ef2374, 8 (0.875 mV) | 0.267 | 0.298 | 0.386 | 0.533 | 0.620 | 0.668 | 0.886 |
+
+Times are in ns after `in` falls. The differential error on the far plates, fs - fr - (inp - vref), at the same points:
+
+| Layout, sample | 0.3 ns before | lclk rises | bootb rises | gate falls | plate reset | latch outputs split |
+|---|---|---|---|---|---|---|
+| 59c3467, 1 | -0.17 | -0.31 | -0.54 | -0.00 | -0.21 | -0.02 |
+| 59c3467, 4 | -0.18 | -0.75 | 0.07 | 0.23 | 0.25 | 0.53 |
+| 2ef2374, 1 | -0.50 | -2.00 | -2.08 | -2.60 | -2.48 | -2.15 |
+| 2ef2374, 8 | -0.61 | -1.58 | -0.62 | 0.91 | -0.44 | -2.57 |
+
+The errors are in mV. The latch is strobed 0.29 to 0.32 ns after `in` falls, before the tracking pfet, the boost logic and the main switch have opened, and the main gate falls and the plate is reset 0.2 to 0.4 ns later, inside the 0.55 to 0.59 ns the latch takes to split its outputs. No step leaves a differential error that follows the sample's offset. At the strobe and when the outputs split, the error of the two samples of one layout differs by 0.55 mV at most, against 5.75 and 3.25 mV between their offsets. In between, during the main gate's fall at 2ef2374, it differs by 3.5 mV, but in the opposite sense to the offsets, and it has gone again when the outputs split. What the steps do move is the common mode of both plates. With the layout of 59c3467 it rises by 9.3 to 9.7 mV before the strobe and peaks at 12 mV while the latch regenerates. With that of 2ef2374 it rises by 3.4 mV before the strobe, and the main gates' fall then pulls both plates down by about 20 mV within 0.6 ns. The random part of the offset is therefore most likely formed after the strobe, while the latch regenerates on plates that the switch's last steps are still moving together, through the two halves' mismatch, and not by charge that one step leaves on the plates. The main gate should be down and the plate reset before lclk rises, with a margin that holds with the extracted loads, so the strobe should follow that event rather than `in`.
+
 ## What the runs show
 
 On the schematic of the same design the ss_cold figure is 1.71 mV (sigma 0.54 mV, `signoff sim ... offset --corner ss_cold --schematic`), so the extracted core triples the spread. Copies of one extracted ss_cold run without mismatch, with a 50 mV source in series with the gates of one group of the signal half's devices, moved the transition by 2.75 mV for stage 1's main nfets, -3.75 mV for its main pfets, 4.0 mV for stage 2's main nfets and -0.75 mV for its pfets, 1.25 to 1.5 mV for stage 1's loads and short, and under 1 mV for the input and reference switches; auto-zero should remove all of these. With 10 mV sources and a 40 ns period stage 1's share went to zero and stage 2's halved, so the stored trip points are not complete within the 50 MS/s phases at ss_cold. A 1 nF capacitor from vb to vdd changed none of these figures, and neither did holding the equalizers open.
