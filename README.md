@@ -233,6 +233,6 @@ The logic and flow benches run no ngspice. The flow takes about 55 s and 66 CPU 
 
 Every figure not met is listed in signoff/pending, which CI prints. Every part of the specification is built. doc/design_review.rst holds the design reviews and the test or run for each finding, doc/failures.md the design failures met so far with their causes and fixes, doc/attempts/ the recorded attempts at rows still missed, and doc/crossings.md the runs at the crossings of the supply, temperature and passive ranges.
 
-The offset row is missed at ss_cold on the extracted core, with 3.99 mV at 2ef2374. At ss_cold the latch is strobed about 0.3 ns after `in` falls, while the in switch's main gate falls and its plate is reset 0.2 to 0.4 ns later, during the latch's regeneration ("Residual offset at ss_cold on the extracted core", section "The in switch's opening sequence"). Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the 90 to 114 fF of wiring on each extracted stage output lowers (doc/attempts/offset.md). Closing it needs stage outputs with far less wiring or a latch input that is auto-zeroed too, which changes the plan. The fast settle row is missed at ss_cold, where the first window follows the vref pin's recovery from the deck's far start through the bench's 1 kOhm. In low-power mode at ss_cold a near level that arrives 20 ns before the edge after a full-range level is still misread, because one slice's gm cannot recover in time, so the low-power setup time at that corner is longer than 20 ns.
+The offset row is missed at ss_cold on the extracted core, with 3.99 mV at 2ef2374. At ss_cold the latch is strobed about 0.3 ns after `in` falls, while the in switch's main gate falls and its plate is reset 0.2 to 0.4 ns later, during the latch's regeneration. On the schematic the main gate is down 0.09 ns before the strobe, so the wiring of the extracted boost logic moves the switch's opening past it, and the extracted boost is 21 % under the schematic's ("Residual offset at ss_cold on the extracted core", section "The in switch's opening sequence"). Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the 90 to 114 fF of wiring on each extracted stage output lowers (doc/attempts/offset.md). Closing it needs stage outputs with far less wiring or a latch input that is auto-zeroed too, which changes the plan. The fast settle row is missed at ss_cold, where the first window follows the vref pin's recovery from the deck's far start through the bench's 1 kOhm. In low-power mode at ss_cold a near level that arrives 20 ns before the edge after a full-range level is still misread, because one slice's gm cannot recover in time, so the low-power setup time at that corner is longer than 20 ns.
 
 The model_offset row is met with no margin at ss_cold, vref 1.4 V, where the model's 0.125 mV and the transistors' -0.375 mV differ by exactly the 0.5 mV limit. The model gives both halves the signal half's measured steps, so it cannot follow the 0.25 to 0.75 mV by which the transistors' offset without mismatch moves with vref, which comes from differences between the two drawn halves.

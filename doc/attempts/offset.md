@@ -18,7 +18,7 @@ The cross inverter went from 0.7 to 0.85 of the self-shorted one, which raises e
 
 The switch row's channel now runs on m3 and m2 tracks in turn, 0.42 um apart, so the pfet row sits 4.2 um closer to the nfet row, and ref and refb are labelled where their tracks start. The in switch's inner nodes carry 58.5 fF of wiring instead of 67.9 fF, against a budget of 30 fF, and the stage nodes are unchanged (the wiring figures in the README's Layout section).
 
-`signoff sim signoff/skiaz.toml offset --corner ss_cold` on the extracted core reads 5.31 mV with the layout of 59c3467 (mean 0.47 mV, sigma 1.61 mV) and 3.99 mV with that of 2ef2374 (mean -0.90 mV, sigma 1.03 mV, samples from -2.875 to 0.875 mV). Both runs use the same decks, seed and samples, with only the extracted core changed. Magic numbers the devices in another order once the layout changes, so a sample's draw lands on other devices and samples of the same number are not comparable between the two layouts.
+`signoff sim signoff/skiaz.toml offset --corner ss_cold` on the extracted core reads 5.31 mV with the layout of 59c3467 (mean 0.47 mV, sigma 1.61 mV) and 3.99 mV with that of 2ef2374 (mean -0.90 mV, sigma 1.03 mV, samples from -2.875 to 0.875 mV). Both runs use the same decks, seed and samples, with only the extracted core changed. With the new layout, `signoff sim signoff/skiaz.toml fast --corner ss_cold --at vref=0.3,0.9,1.4` still decides every pair at each threshold, with delay_ns from 1.42 to 1.53 ns, at least 40.9 mV between y2s and y2r at the strobe, and settle_ratio from 0.89 to 0.95 as before. Magic numbers the devices in another order once the layout changes, so a sample's draw lands on other devices and samples of the same number are not comparable between the two layouts.
 
 ## The in switch's opening sequence
 
@@ -30,8 +30,9 @@ Two samples of opposite sign from each of those runs were rerun by hand from cop
 | 59c3467, 4 (2.625 mV) | 0.237 | 0.294 | 0.495 | 0.536 | 0.639 | 0.685 | 0.839 |
 | 2ef2374, 1 (-2.375 mV) | 0.228 | 0.308 | 0.413 | 0.439 | 0.522 | 0.572 | 0.862 |
 | 2ef2374, 8 (0.875 mV) | 0.267 | 0.298 | 0.386 | 0.533 | 0.620 | 0.668 | 0.886 |
+| schematic, 1 (0.875 mV) | 0.074 | 0.284 | | 0.160 | 0.196 | 0.205 | 0.753 |
 
-Times are in ns after `in` falls. The differential error on the far plates, fs - fr - (inp - vref), at the same points:
+Times are in ns after `in` falls. The schematic row is sample 1 of `signoff sim signoff/skiaz.toml offset --corner ss_cold --schematic --samples 2`, rerun the same way (0.875 mV, reproduced). On the schematic the main gate is down 0.09 ns before lclk rises, and on the extracted core the boost logic's wiring delays it by 0.3 to 0.45 ns, past the strobe. The boost itself, the main gate over fs 0.3 ns before `in` falls, is 1.30 V on the schematic, 0.97 to 0.99 V at 59c3467 and 1.02 to 1.03 V at 2ef2374, so the extracted gate still lacks 21 % of the schematic's boost against the 10 % allowed. The differential error on the far plates, fs - fr - (inp - vref), at the same points:
 
 | Layout, sample | 0.3 ns before | lclk rises | bootb rises | gate falls | plate reset | latch outputs split |
 |---|---|---|---|---|---|---|
@@ -40,7 +41,7 @@ Times are in ns after `in` falls. The differential error on the far plates, fs -
 | 2ef2374, 1 | -0.50 | -2.00 | -2.08 | -2.60 | -2.48 | -2.15 |
 | 2ef2374, 8 | -0.61 | -1.58 | -0.62 | 0.91 | -0.44 | -2.57 |
 
-The errors are in mV. The latch is strobed 0.29 to 0.32 ns after `in` falls, before the tracking pfet, the boost logic and the main switch have opened, and the main gate falls and the plate is reset 0.2 to 0.4 ns later, inside the 0.55 to 0.59 ns the latch takes to split its outputs. No step leaves a differential error that follows the sample's offset. At the strobe and when the outputs split, the error of the two samples of one layout differs by 0.55 mV at most, against 5.75 and 3.25 mV between their offsets. In between, during the main gate's fall at 2ef2374, it differs by 3.5 mV, but in the opposite sense to the offsets, and it has gone again when the outputs split. What the steps do move is the common mode of both plates. With the layout of 59c3467 it rises by 9.3 to 9.7 mV before the strobe and peaks at 12 mV while the latch regenerates. With that of 2ef2374 it rises by 3.4 mV before the strobe, and the main gates' fall then pulls both plates down by about 20 mV within 0.6 ns. The random part of the offset is therefore most likely formed after the strobe, while the latch regenerates on plates that the switch's last steps are still moving together, through the two halves' mismatch, and not by charge that one step leaves on the plates. The main gate should be down and the plate reset before lclk rises, with a margin that holds with the extracted loads, so the strobe should follow that event rather than `in`.
+The errors are in mV. The latch is strobed 0.29 to 0.32 ns after `in` falls, before the tracking pfet, the boost logic and the main switch have opened, and the main gate falls and the plate is reset 0.2 to 0.4 ns later, inside the 0.55 to 0.59 ns the latch takes to split its outputs. No step leaves a differential error that follows the sample's offset. At the strobe and when the outputs split, the error of the two samples of one layout differs by 0.55 mV at most, against 5.75 and 3.25 mV between their offsets. In between, during the main gate's fall at 2ef2374, it differs by 3.5 mV, but in the opposite sense to the offsets, and it has gone again when the outputs split. What the steps do move is the common mode of both plates. With the layout of 59c3467 it rises by 9.3 to 9.7 mV before the strobe and peaks at 12 mV while the latch regenerates. With that of 2ef2374 it rises by 3.4 mV before the strobe, and the main gates' fall then pulls both plates down by about 20 mV within 0.6 ns. The random part of the offset is therefore most likely formed after the strobe, while the latch regenerates on plates that the switch's last steps are still moving together, through the two halves' mismatch, and not by charge that one step leaves on the plates. The main gate should be down and the plate reset before lclk rises, with a margin that holds with the extracted loads, so the boost logic needs far less wiring, or the strobe should follow the main gate's fall rather than `in`.
 
 ## What the runs show
 
