@@ -41,10 +41,10 @@ Times are in ns after `in` falls. The schematic row is sample 1 of `signoff sim 
 | 2ef2374, 1 | -0.50 | -2.00 | -2.08 | -2.60 | -2.48 | -2.15 |
 | 2ef2374, 8 | -0.61 | -1.58 | -0.62 | 0.91 | -0.44 | -2.57 |
 
-The errors are in mV. The latch is strobed 0.29 to 0.32 ns after `in` falls, before the tracking pfet, the boost logic and the main switch have opened, and the main gate falls and the plate is reset 0.2 to 0.4 ns later, inside the 0.55 to 0.59 ns the latch takes to split its outputs. No step leaves a differential error that follows the sample's offset. At the strobe and when the outputs split, the error of the two samples of one layout differs by 0.55 mV at most, against 5.75 and 3.25 mV between their offsets. In between, during the main gate's fall at 2ef2374, it differs by 3.5 mV, but in the opposite sense to the offsets, and it has gone again when the outputs split. What the steps do move is the common mode of both plates. With the layout of 59c3467 it rises by 9.3 to 9.7 mV before the strobe and peaks at 12 mV while the latch regenerates. With that of 2ef2374 it rises by 3.4 mV before the strobe, and the main gates' fall then pulls both plates down by about 20 mV within 0.6 ns. The random part of the offset is therefore most likely formed after the strobe, while the latch regenerates on plates that the switch's last steps are still moving together, through the two halves' mismatch, and not by charge that one step leaves on the plates. The main gate should be down and the plate reset before lclk rises, with a margin that holds with the extracted loads, so the boost logic needs far less wiring, or the strobe should follow the main gate's fall rather than `in`.
+The errors are in mV. The latch is strobed 0.29 to 0.32 ns after `in` falls, before the tracking pfet, the boost logic and the main switch have opened, and the main gate falls and the plate is reset 0.2 to 0.4 ns later, inside the 0.55 to 0.59 ns the latch takes to split its outputs. No step leaves a differential error that follows the sample's offset. At the strobe and when the outputs split, the error of the two samples of one layout differs by 0.55 mV at most, against 5.75 and 3.25 mV between their offsets. In between, during the main gate's fall at 2ef2374, it differs by 3.5 mV, but in the opposite sense to the offsets, and it has gone again when the outputs split. What the steps do move is the common mode of both plates. With the layout of 59c3467 it rises by 9.3 to 9.7 mV before the strobe and peaks at 12 mV while the latch regenerates. With that of 2ef2374 it rises by 3.4 mV before the strobe, and the main gates' fall then pulls both plates down to about -18 mV by 1 ns after `in` falls. The random part of the offset is therefore most likely formed after the strobe, while the latch regenerates on plates that the switch's last steps are still moving together, through the two halves' mismatch, and not by charge that one step leaves on the plates. The main gate should be down and the plate reset before lclk rises, with a margin that holds with the extracted loads, so the boost logic needs far less wiring, or the strobe should follow the main gate's fall rather than `in`.
 
 ## What the runs show
 
 On the schematic of the same design the ss_cold figure is 1.71 mV (sigma 0.54 mV, `signoff sim ... offset --corner ss_cold --schematic`), so the extracted core triples the spread. Copies of one extracted ss_cold run without mismatch, with a 50 mV source in series with the gates of one group of the signal half's devices, moved the transition by 2.75 mV for stage 1's main nfets, -3.75 mV for its main pfets, 4.0 mV for stage 2's main nfets and -0.75 mV for its pfets, 1.25 to 1.5 mV for stage 1's loads and short, and under 1 mV for the input and reference switches; auto-zero should remove all of these. With 10 mV sources and a 40 ns period stage 1's share went to zero and stage 2's halved, so the stored trip points are not complete within the 50 MS/s phases at ss_cold. A 1 nF capacitor from vb to vdd changed none of these figures, and neither did holding the equalizers open.
 
-Saving both halves' nodes in the run with stage 2's nfets shifted shows where the shift goes. Stage 2 stores its own trip point on a2 in auto-zero, so y2s - y2r leaves auto-zero at about -33 mV instead of 0, and the latch compares y2s with y2r directly. The last stage's trip mismatch therefore reaches the input divided only by the chain's gain at the strobe, which the 50 MS/s phase leaves at about 8 at ss_cold on the extracted core (33 mV of y2 difference against the 4.0 mV shift). The extraction puts 90 to 114 fF of wiring on each stage output (11.6 fF of it between y1s and y1r and 9.6 fF from y1s back to a1s), against the outputs' device capacitance, and this slows the stages. Removing the six capacitors between each stage output and its input or its twin from a copy of the netlist brought the 4.0 mV shift down to 3.25 mV, removing all wiring capacitance on the stage outputs to 2.0 mV, and on the outputs and inputs to 1.75 mV. Narrowing the band's m3 tracks from 0.4 to 0.3 um took only 2 fF off y1s and failed DRC, so most of the load is in the slices' own drain and gate wiring. Closing the row needs either stage outputs with far less wiring or a latch input that is auto-zeroed as well, which changes the plan; neither is built, and the row stays in signoff/pending with 5.34 mV at ss_cold.
+Saving both halves' nodes in the run with stage 2's nfets shifted shows where the shift goes. Stage 2 stores its own trip point on a2 in auto-zero, so y2s - y2r leaves auto-zero at about -33 mV instead of 0, and the latch compares y2s with y2r directly. The last stage's trip mismatch therefore reaches the input divided only by the chain's gain at the strobe, which the 50 MS/s phase leaves at about 8 at ss_cold on the extracted core (33 mV of y2 difference against the 4.0 mV shift). The extraction puts 90 to 114 fF of wiring on each stage output (11.6 fF of it between y1s and y1r and 9.6 fF from y1s back to a1s), against the outputs' device capacitance, and this slows the stages. Removing the six capacitors between each stage output and its input or its twin from a copy of the netlist brought the 4.0 mV shift down to 3.25 mV, removing all wiring capacitance on the stage outputs to 2.0 mV, and on the outputs and inputs to 1.75 mV. Narrowing the band's m3 tracks from 0.4 to 0.3 um took only 2 fF off y1s and failed DRC, so most of the load is in the slices' own drain and gate wiring. Closing the row needs either stage outputs with far less wiring or a latch input that is auto-zeroed as well, which changes the plan; neither is built, and the row stays in signoff/pending.
