@@ -18,7 +18,7 @@ The cross inverter went from 0.7 to 0.85 of the self-shorted one, which raises e
 
 The switch row's channel now runs on m3 and m2 tracks in turn, 0.42 um apart, so the pfet row sits 4.2 um closer to the nfet row, and ref and refb are labelled where their tracks start. The in switch's inner nodes carry 58.5 fF of wiring instead of 67.9 fF, against a budget of 30 fF, and the stage nodes are unchanged (the wiring figures in the README's Layout section).
 
-`signoff sim signoff/skiaz.toml offset --corner ss_cold` on the extracted core reads 5.31 mV with the layout of 59c3467 (mean 0.47 mV, sigma 1.61 mV) and 3.99 mV with that of 2ef2374 (mean -0.90 mV, sigma 1.03 mV, samples from -2.875 to 0.875 mV). Both runs use the same decks, seed and samples, with only the extracted core changed. With the new layout, `signoff sim signoff/skiaz.toml fast --corner ss_cold --at vref=0.3,0.9,1.4` still decides every pair at each threshold, with delay_ns from 1.42 to 1.53 ns, at least 40.9 mV between y2s and y2r at the strobe, and settle_ratio from 0.89 to 0.95 as before. Magic numbers the devices in another order once the layout changes, so a sample's draw lands on other devices and samples of the same number are not comparable between the two layouts.
+`signoff sim signoff/skiaz.toml offset --corner ss_cold` on the extracted core reads 5.31 mV with the layout of 59c3467 (mean 0.47 mV, sigma 1.61 mV) and 3.99 mV with that of 2ef2374 (mean -0.90 mV, sigma 1.03 mV, samples from -2.875 to 0.875 mV). Both runs use the same decks, seed and samples, with only the extracted core changed. The same change makes the other corners worse: `signoff sim signoff/skiaz.toml offset --corner tt,ff_hot` with the layout of 2ef2374 reads 1.60 mV at tt (mean 0.15 mV, sigma 0.48 mV) and 3.17 mV at ff_hot (mean 0.53 mV, sigma 0.88 mV), against 1.19 mV at tt in the sign-off run at 9d8a233 and 2.16 mV at ff_hot with the layout of 59c3467 in a rerun of the same command there, so the row is now missed at ff_hot as well. The cause at ff_hot has not been looked for; the one coupling that the change made unequal between the halves is in's, 0.96 fF into fs against 0.58 fF into fr. With the new layout, `signoff sim signoff/skiaz.toml fast --corner ss_cold --at vref=0.3,0.9,1.4` still decides every pair at each threshold, with delay_ns from 1.42 to 1.53 ns, at least 40.9 mV between y2s and y2r at the strobe, and settle_ratio from 0.89 to 0.95 as before. Magic numbers the devices in another order once the layout changes, so a sample's draw lands on other devices and samples of the same number are not comparable between the two layouts.
 
 ## The in switch's opening sequence
 
