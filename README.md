@@ -110,7 +110,7 @@ Every figure below comes from one `make test` (pytest, then `signoff run` on sig
 
 signoff/core.toml ends in SIGNOFF PASS: zero DRC errors, an LVS match, the extraction and core_decide on the extracted core, and its planted layout fault is caught by LVS. signoff/skiaz.toml ends in SIGNOFF OPEN with the rows marked pending above, and its three planted faults are caught: the swapped latch outputs by decide_typical (10 wrong decisions at tt), the signal half's input dummies drawn at full size by model_offset (1.5 mV at ss_cold, vref 0.9 V) and the one-flop speed synchronizer by logic_bench (3625 failed checks).
 
-The offset row is met on the schematic at every corner (1.21, 1.79 and 2.37 mV at tt, ss_cold and ff_hot, `signoff sim signoff/skiaz.toml offset` at commit b6c1597 before the core was drawn, and 1.71 mV at ss_cold with the present bias, the same command with `--schematic` on this design), and the extracted core misses it at ss_cold. With the shorter switch channel of 2ef2374 the ss_cold figure is 3.99 mV (mean -0.90 mV, sigma 1.03 mV), against 5.31 mV with the layout of 59c3467, both from `signoff sim signoff/skiaz.toml offset --corner ss_cold` on the extracted core with the same decks and seed. The same layout reads 1.60 mV at tt and 3.17 mV at ff_hot, where the layout of 59c3467 reads 2.16 mV (the same command at those corners), so the change moves the miss from one corner to two while lowering the worst figure. Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the extracted wiring on the stage outputs lowers (doc/attempts/offset.md). The ripple stretch row makes one wrong decision at ss_cold, vref 0.9 V: the +5 mV decision after a 0.3 V level, which the fast bench decides right without ripple. The noise figure is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
+The offset row is met on the schematic at every corner (1.21, 1.79 and 2.37 mV at tt, ss_cold and ff_hot, `signoff sim signoff/skiaz.toml offset` at commit b6c1597 before the core was drawn, and 1.71 mV at ss_cold with the present bias, the same command with `--schematic` on this design), and the extracted core misses it at ss_cold. With the shorter switch channel of 2ef2374 the ss_cold figure is 3.99 mV (mean -0.90 mV, sigma 1.03 mV), against 5.31 mV with the layout of 59c3467, both from `signoff sim signoff/skiaz.toml offset --corner ss_cold` on the extracted core with the same decks and seed. The same layout reads 1.60 mV at tt and 3.17 mV at ff_hot, where the layout of 59c3467 reads 2.16 mV at ff_hot (the same command at that corner), so the change moves the miss from one corner to two while lowering the worst figure. Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the extracted wiring on the stage outputs lowers (doc/attempts/offset.md). The ripple stretch row makes one wrong decision at ss_cold, vref 0.9 V: the +5 mV decision after a 0.3 V level, which the fast bench decides right without ripple. The noise figure is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
 
 ## Block figures
 
