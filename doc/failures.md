@@ -93,3 +93,7 @@ Lowering the switch channel to 0.5 um above the boot capacitors' bottom plates f
 ## Port label on an m2 track
 
 With ref and refb labelled where their tracks start, the track assignment put both nets on m2 tracks, and the m3 labels made two floating m3 pads: LVS found each port without its 14 gates, and DRC found m3 spacing and area errors. A port on an m2 track is now labelled on m2.
+
+## Offset at ff_hot after the shorter switch channel
+
+The shorter switch channel lowered the offset at ss_cold from 5.31 to 3.99 mV on the extracted core but raised it at ff_hot from 2.16 to 3.17 mV, over the 3 mV limit, and at tt from 1.19 to 1.60 mV. The cause is not found. The change also made in's coupling unequal between the plates (0.96 fF into fs, 0.58 fF into fr), which is the first thing to check. It is not fixed.
