@@ -97,3 +97,19 @@ At ss_cold on the extracted core az1 closed 1.1 ns after `ref`, while the refere
 ## Settle window ending on the gate's own lift
 
 In low power at ff, 85 °C, 1.62 V on the extracted core, vref 0.45 V, a split stage 2 window read 0.98. The last point of the window had az2 lifted by 7.97 mV through its driver's input edge, just inside the 0.5 % band, and y2r moved 1.1 mV at that point, so the window's end value sat on the edge. The band is now 0.2 % of vdd, the window ends one point earlier and the same record reads 0.18.
+
+## Via pads on a 0.42 um two-layer switch channel
+
+The switch channel was first packed with its m3 and m2 tracks 0.42 um apart and via pads turned on their side (0.32 um wide, 0.26 um tall), and Magic found 128 m1 spacing errors: a stub ran 0.31 um from another net's wider pad, and stub ends stood 0.03 um past the pads. The pads are upright again, the m2 pads are narrowed to 0.26 um, and an nfet stub's net that lies within 0.4 um of a pfet stub's now sits at least two tracks below it. A window of 0.47 um made that order cyclic and left no track assignment.
+
+## Channel moved down onto the boot capacitor
+
+Lowering the switch channel to 0.5 um above the boot capacitors' bottom plates failed capm.11 and capm.2b (m3 within 1.34 um of a MIM capacitor and 1.2 um of its bottom plate) and gained only 0.2 fF on each in switch. The first track keeps 1.6 um above the capacitors, now measured from the capacitors themselves rather than from the tallest device of the row.
+
+## Port label on an m2 track
+
+With ref and refb labelled where their tracks start, the track assignment put both nets on m2 tracks, and the m3 labels made two floating m3 pads: LVS found each port without its 14 gates, and DRC found m3 spacing and area errors. A port on an m2 track is now labelled on m2.
+
+## Offset at ff_hot after the shorter switch channel
+
+The shorter switch channel lowered the offset at ss_cold from 5.31 to 3.99 mV on the extracted core but raised it at ff_hot from 2.16 to 3.17 mV, over the 3 mV limit, and at tt from 1.19 to 1.60 mV. The cause is not found. The change also made in's coupling unequal between the plates (0.96 fF into fs, 0.58 fF into fr), which is the first thing to check. It is not fixed.
