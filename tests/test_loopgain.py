@@ -27,7 +27,8 @@ def devices(text):
 # device finder and rewiring
 
 def test_stage_schematic_gives_the_short():
-    assert loopgain.expected_sizes() == SHORT
+    schematic = {("sky130_fd_pr__nfet_01v8", "true", 0.15): 30.0, ("sky130_fd_pr__pfet_01v8", "complement", 0.5): 4.0}
+    assert loopgain.expected_sizes() == schematic
 
 
 def test_shorts_are_moved_to_their_breaks():

@@ -97,3 +97,7 @@ At ss_cold on the extracted core az1 closed 1.1 ns after `ref`, while the refere
 ## Settle window ending on the gate's own lift
 
 In low power at ff, 85 °C, 1.62 V on the extracted core, vref 0.45 V, a split stage 2 window read 0.98. The last point of the window had az2 lifted by 7.97 mV through its driver's input edge, just inside the 0.5 % band, and y2r moved 1.1 mV at that point, so the window's end value sat on the edge. The band is now 0.2 % of vdd, the window ends one point earlier and the same record reads 0.18.
+
+## Output of stage 2 balanced between its short and its inverter
+
+The loop-step bench in fast mode read 8.14 to 8.17 % at ss_cold on the extracted core, from stage 2's common-mode step, while the loop-gain bench gave that loop 99 degrees of margin (`signoff sim signoff/skiaz.toml loopstep_fast --corner ss_cold --at vref=0.3,0.9,1.4`). With the 20/0.15 µm short, gm·R of stage 2 was close to 1 there, so the short's push on y2 and the inverter's pull nearly cancelled in the slow part of the answer, x1 was only the push during the kick, and the slow remainder from stage 1's recovery through Cc2 carried y2s past its end value. The schematic read 0 because its multi-finger devices get a corner threshold shift scaled by their total width, 2 mV off the extracted fingers, which tips that balance. The short is now 30/0.15 µm with 15/0.15 µm of dummies, and copies of the extracted core with that change read 0 in both loop-step benches at tt, ss_cold and ff_hot (Ringing of the auto-zero loops). The layout must add two 5 µm fingers to each short and one to each nfet dummy.

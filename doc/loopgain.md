@@ -86,8 +86,20 @@ Far plates at ss_cold, fast mode, extracted core, each a copy of the sign-off ru
 
 Stage 2's margins moved by under 0.2 degrees in every variant. At tt in fast mode with vref 0.9 V the static switches alone gave 102.9 degrees against 93.2.
 
+### 30 µm shorts
+
+The figures above were taken with 20/0.15 µm shorts. skiaz_stage now has a 30/0.15 µm short, and the bench refuses the drawn core, whose shorts no longer match the cell, until the layout is redrawn. A copy of the ss_cold run folder in fast mode, with two 5 µm fingers added to each of the four extracted shorts and one to each nfet dummy, was rerun by hand through `python3 -m measure.loopgain fast` under the configuration's start-up file. The unmodified copy, checked against the 20 µm cell, reproduced the table above.
+
+| Loop, ss_cold, fast mode, extracted core | 20 µm short | 30 µm short |
+|---|---|---|
+| stage 1 differential | 84.9 (168) | 88.1 (168) |
+| stage 1 common mode | 94.9 (164) | 97.5 (165) |
+| stage 2 differential | 88.0 (277) | 89.8 (271) |
+| stage 2 common mode | 99.0 (261) | 99.9 (262) |
+
 ## Not run
 
 - Mismatch samples.
 - The reference switches with their boosted gate, which no operating point can hold.
 - The core as schematic through this bench, since the finder reads the flat extracted netlist.
+- The 30 µm shorts at tt, ff_hot and in low power.

@@ -151,11 +151,16 @@ The difference lies in the devices, not in the wiring. Copies of the two ss_cold
 | schematic | the short's nfet and its dummy as 5 µm single-finger devices, as extracted | 4.65 |
 | schematic | every device with nf above 1 as nf single-finger devices of W/nf | 9.51 |
 
-The split devices were given drain and source areas of 0.29 µm times their width. With its devices described as drawn, the schematic reads 9.5 %, so the loop as laid out crosses its end value at ss_cold, and the schematic's 0 comes from the multi-finger description, which these models simulate differently from its fingers. The loop-gain bench, which gives this loop 101 degrees of phase margin, also describes the short with nf = 4 and has not been rerun with single fingers.
+The split devices were given drain and source areas of 0.29 µm times their width. With its devices described as drawn, the schematic reads 9.5 %, so the loop as laid out crosses its end value at ss_cold.
+
+### Stage 2's short
+
+The crossing is not a complex pole pair. In the slow part of the loop's answer the short carries the inverter's current, so y2 sits near (1 − gm·R)·a2, and at ss_cold in fast mode stage 2's gm·R was close to 1 in common mode (y2s/a2s ran from −0.05 to +0.05 over the decay). The output's own answer nearly cancelled, x1 was only the short's push during the kick, and the slow remainder from stage 1's common-mode recovery through Cc2 carried y2s past its end value. The multi-finger description moves that balance because SKY130 scales its corner shift of the threshold by a width term that reads the instance's W, the total width under nf. At ss_cold a 20/0.15 µm nfet with nf = 4 has a threshold 2.0 mV under each of its 5 µm fingers, while the model bin follows W/nf in both.
+
+The auto-zero short is therefore 30/0.15 µm (six fingers) with 15/0.15 µm of dummies in skiaz_stage. In copies of the run folders above with two fingers added to each of the four shorts and one to each nfet dummy, loopstep_fast and loopstep_lowpower read 0 at every step, corner and threshold, with x1 of the worst step 0.32 mV at ss_cold in fast mode. The fast bench at ss_cold still decides every pair right. The schematic with the new cell reads 0 at ss_cold and tt, and 0 with its devices split into single fingers. The drawn core keeps the 20 µm shorts until the layout is redrawn, so `signoff sim` still reads 8.14 to 8.17 % at ss_cold. Every trial, the waveforms and the cost at the strobe are in Ringing of the auto-zero loops.
 
 ### Not run
 
-- The loop-step benches at the crossings of the supply and temperature ranges.
+- The loop-step benches at the crossings of the supply and temperature ranges, apart from two at ss, −40 °C (1.62 V with low resistors and capacitors, and 1.98 V), where copies read 0 with the 30 µm short.
 - The solver check at tt and ff_hot.
-- The loop-gain and other block benches with single-finger devices.
-- A search for which part of the multi-finger description (the width used to pick the model bin or the shared diffusion) moves the figure.
+- The block benches of this note with the 30 µm short.
