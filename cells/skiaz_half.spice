@@ -27,4 +27,10 @@ xcc2d a2 y1 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 xstage2 a2 a2 y2 y2o az2 az2b en enb vb vdd vss skiaz_stage
 
+* two more fingers widen stage 2's short to 30 um, with a third dummy finger, so its gm*R stays well under 1 at
+* ss_cold in fast mode. At 20 um the short's push on y2 and the inverter's pull nearly cancel, and y2
+* swings back past its end value after a small step.
+xsn2 a2 az2 y2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn2 a2 az2b a2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 .ends skiaz_half

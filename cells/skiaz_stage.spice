@@ -11,15 +11,14 @@ x3 a y yo en enb vb vdd vss skiaz_slice
 * auto-zero short
 * s is the short's input side, tied to a one level up; the loop-gain bench breaks the loop there
 * standard-vt nfet keeps the off-state leakage low while a is driven far from its trip point in compare
-* the trip point sits near 0.73 V, so the nfet carries the short
-* 30 um keeps gm*R of stage 2 well under 1 at ss_cold in fast mode. At 20 um the short's push on y
-* and the inverter's pull nearly cancel, and y2 swings back past its end value after a small step
-xsn s az y vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* the trip point sits near 0.73 V, so the nfet carries the short; 20 um keeps every loop's phase
+* margin above 85 degrees at ss_cold
+xsn s az y vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * long pfet: at l = 0.15 it leaks about 60 nA from a railed output into the stored input
 * at ff, 85 C, where l = 0.5 leaks under 1 pA
 xsp s azb y vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * half-size dummies on the input side
-xdn s azb s vss sky130_fd_pr__nfet_01v8 L=0.15 W=15 nf=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xdn s azb s vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdp s az s vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends skiaz_stage

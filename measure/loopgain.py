@@ -14,6 +14,7 @@ from model import ModelError, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 STAGE_SCHEMATIC = ROOT / "cells" / "skiaz_stage.spice"
+HALF_SCHEMATIC = ROOT / "cells" / "skiaz_half.spice"
 CORE = "skiaz_core"
 HALVES = ("s", "r")
 STAGES = (1, 2)
@@ -143,17 +144,34 @@ def sizes(devices, gate):
     return total
 
 
-def expected_sizes(schematic=STAGE_SCHEMATIC):
-    """The short of one stage as drawn in its schematic, between ports s and y under az and azb."""
+def schematic_devices(schematic, name):
     try:
         lines = logical_lines(Path(schematic).read_text())
     except OSError as error:
-        raise LoopError("cannot read the stage schematic: %s" % error) from None
-    start, end = subcircuit(lines, "skiaz_stage")
-    found = shorts(mosfets(lines, start, end), "s", "y", "az", "azb")
+        raise LoopError("cannot read the %s schematic: %s" % (name, error)) from None
+    start, end = subcircuit(lines, name)
+    return mosfets(lines, start, end)
+
+
+def expected_sizes(stage_schematic=STAGE_SCHEMATIC, half_schematic=HALF_SCHEMATIC):
+    """Each stage's short as drawn in the schematics, by stage number.
+
+    The stage's own short joins ports s and y under az and azb, and the half may add devices in
+    parallel between that stage's a and y under its phases.
+    """
+    found = shorts(schematic_devices(stage_schematic, "skiaz_stage"), "s", "y", "az", "azb")
     if not found:
-        raise LoopError("%s: the stage has no short between s and y" % schematic)
-    return sizes(found, "az")
+        raise LoopError("%s: the stage has no short between s and y" % stage_schematic)
+    half = schematic_devices(half_schematic, "skiaz_half")
+    expected = {}
+    for stage in STAGES:
+        gate = "az%d" % stage
+        total = sizes(found, "az")
+        added = sizes(shorts(half, "a%d" % stage, "y%d" % stage, gate, gate + "b"), gate)
+        for key, width in added.items():
+            total[key] = total.get(key, 0.0) + width
+        expected[stage] = total
+    return expected
 
 
 def loop_nets(stage, half):
@@ -195,9 +213,9 @@ def break_loops(text, expected):
             if loop["break"] in nets:
                 raise LoopError("%s already has a net %s" % (CORE, loop["break"]))
             found = shorts(devices, loop["input"], loop["output"], loop["gate"], loop["gate_bar"])
-            if not same_sizes(sizes(found, loop["gate"]), expected):
-                raise LoopError("the short of %s is %s, the stage schematic's is %s" % (
-                    loop["input"], describe(sizes(found, loop["gate"])), describe(expected)))
+            if not same_sizes(sizes(found, loop["gate"]), expected[stage]):
+                raise LoopError("the short of %s is %s, the schematic's is %s" % (
+                    loop["input"], describe(sizes(found, loop["gate"])), describe(expected[stage])))
             for device in found:
                 words = list(device.words)
                 terminal = 1 if device.nodes[0] == loop["input"] else 3

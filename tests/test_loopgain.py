@@ -11,6 +11,8 @@ from model import spice
 CORE = Path(__file__).resolve().parent / "cases" / "loopgain" / "core.spice"
 TEXT = CORE.read_text()
 SHORT = {("sky130_fd_pr__nfet_01v8", "true", 0.15): 20.0, ("sky130_fd_pr__pfet_01v8", "complement", 0.5): 4.0}
+WIDE_SHORT = {("sky130_fd_pr__nfet_01v8", "true", 0.15): 30.0, ("sky130_fd_pr__pfet_01v8", "complement", 0.5): 4.0}
+EXPECTED = {1: SHORT, 2: SHORT}
 
 # the known loop: gain -20 into a two-section RC ladder of 20 kOhm and 0.5 pF, the break after the
 # second series resistor; stage 1's amplifier input also has 20 kOhm to ground, stage 2's has not
@@ -26,14 +28,53 @@ def devices(text):
 
 # device finder and rewiring
 
-def test_stage_schematic_gives_the_short():
-    schematic = {("sky130_fd_pr__nfet_01v8", "true", 0.15): 30.0, ("sky130_fd_pr__pfet_01v8", "complement", 0.5): 4.0}
-    assert loopgain.expected_sizes() == schematic
+def test_schematics_give_each_stage_its_short():
+    assert loopgain.expected_sizes() == {1: SHORT, 2: WIDE_SHORT}
+
+
+STAGE_TEXT = """.subckt skiaz_stage a s y yo az azb en enb vb vdd vss
+xsn s az y vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4
+xsp s azb y vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
+xdn s azb s vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2
+.ends skiaz_stage
+"""
+HALF_TEXT = """.subckt skiaz_half sig vref f a1 a2 y1 y2 y1o y2o in inb ref refb az1 az1b az2 az2b en enb vb vdd vss
+xstage1 a1 a1 y1 y1o az1 az1b en enb vb vdd vss skiaz_stage
+xstage2 a2 a2 y2 y2o az2 az2b en enb vb vdd vss skiaz_stage
+xwide {a} {gate} {y} vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2
+xdummy {a} {gate}b {a} vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1
+.ends skiaz_half
+"""
+
+
+@pytest.mark.parametrize("stage, other", [(1, 2), (2, 1)])
+def test_the_half_widens_only_its_own_stage(tmp_path, stage, other):
+    (tmp_path / "stage.spice").write_text(STAGE_TEXT)
+    (tmp_path / "half.spice").write_text(HALF_TEXT.format(a="a%d" % stage, y="y%d" % stage, gate="az%d" % stage))
+    expected = loopgain.expected_sizes(tmp_path / "stage.spice", tmp_path / "half.spice")
+    assert expected[stage] == WIDE_SHORT
+    assert expected[other] == SHORT
+
+
+def test_a_missing_half_schematic_is_refused(tmp_path):
+    (tmp_path / "stage.spice").write_text(STAGE_TEXT)
+    with pytest.raises(LoopError, match="cannot read the skiaz_half schematic"):
+        loopgain.expected_sizes(tmp_path / "stage.spice", tmp_path / "missing.spice")
+
+
+def test_a_wider_stage_2_short_needs_its_own_size():
+    text = TEXT.replace("X15 y2s az2 a2s vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=0.725 ps=5.29 w=20",
+                        "X15 y2s az2 a2s vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=0.725 ps=5.29 w=30")
+    text = text.replace("X19 y2r az2 a2r vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=0.725 ps=5.29 w=5",
+                        "X19 y2r az2 a2r vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=0.725 ps=5.29 w=15")
+    assert "a2s_break" in loopgain.break_loops(text, {1: SHORT, 2: WIDE_SHORT})
+    with pytest.raises(LoopError, match="the short of a2s"):
+        loopgain.break_loops(text, EXPECTED)
 
 
 def test_shorts_are_moved_to_their_breaks():
     before = devices(TEXT)
-    after = devices(loopgain.break_loops(TEXT, SHORT))
+    after = devices(loopgain.break_loops(TEXT, EXPECTED))
     moved = {
         "X0": ["y1s", "az1", "a1s_break", "vss"], "X1": ["a1s_break", "az1", "y1s", "vss"],
         "X2": ["y1s", "az1", "a1s_break", "vss"], "X3": ["a1s_break", "az1", "y1s", "vss"],
@@ -50,7 +91,7 @@ def test_shorts_are_moved_to_their_breaks():
 
 
 def test_ports_are_added_and_the_rest_is_kept():
-    text = loopgain.break_loops(TEXT, SHORT)
+    text = loopgain.break_loops(TEXT, EXPECTED)
     header = [line for line in text.splitlines() if line.startswith(".subckt skiaz_core")][0]
     assert header.split()[-10:] == ["a1s", "a1s_break", "a1r", "a1r_break", "a2s", "a2s_break",
                                     "a2r", "a2r_break", "fs", "fr"]
@@ -62,7 +103,7 @@ def test_ports_are_added_and_the_rest_is_kept():
 
 @pytest.mark.parametrize("mode, enable", [("fast", "ven en 0 {vdd}"), ("lowpower", "ven en 0 0")])
 def test_deck_meets_the_rewired_core(mode, enable):
-    text = loopgain.break_loops(TEXT, SHORT)
+    text = loopgain.break_loops(TEXT, EXPECTED)
     header = [line for line in text.splitlines() if line.startswith(".subckt skiaz_core")][0]
     deck = loopgain.deck("header.spice", "core.spice", mode)
     instance = [line for line in deck.splitlines() if line.startswith("xcore ")][0]
@@ -80,7 +121,7 @@ def test_deck_meets_the_rewired_core(mode, enable):
 def test_a_missing_short_device_is_refused(name):
     lines = [line for line in TEXT.splitlines() if not line.startswith(name + " ")]
     with pytest.raises(LoopError, match="the short of"):
-        loopgain.break_loops("\n".join(lines), SHORT)
+        loopgain.break_loops("\n".join(lines), EXPECTED)
 
 
 @pytest.mark.parametrize("name", ["X1", "X16"])
@@ -88,20 +129,20 @@ def test_a_doubled_short_device_is_refused(name):
     line = [line for line in TEXT.splitlines() if line.startswith(name + " ")][0]
     text = TEXT.replace(line, line + "\n" + line.replace(name + " ", name + "9 ", 1))
     with pytest.raises(LoopError, match="the short of"):
-        loopgain.break_loops(text, SHORT)
+        loopgain.break_loops(text, EXPECTED)
 
 
 def test_a_short_of_the_wrong_size_is_refused():
     text = TEXT.replace("X15 y2s az2 a2s vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=0.725 ps=5.29 w=20",
                         "X15 y2s az2 a2s vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=0.725 ps=5.29 w=10")
     with pytest.raises(LoopError, match="the short of a2s"):
-        loopgain.break_loops(text, SHORT)
+        loopgain.break_loops(text, EXPECTED)
 
 
 def test_a_path_under_another_gate_is_refused():
     text = TEXT.replace(".ends\n", "X99 a1r eq1 y1r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n", 1)
     with pytest.raises(LoopError, match="not an auto-zero phase"):
-        loopgain.break_loops(text, SHORT)
+        loopgain.break_loops(text, EXPECTED)
 
 
 @pytest.mark.parametrize("garble", [
@@ -118,7 +159,7 @@ def test_a_path_under_another_gate_is_refused():
 ])
 def test_a_garbled_netlist_is_refused(garble):
     with pytest.raises(LoopError):
-        loopgain.break_loops(garble(TEXT), SHORT)
+        loopgain.break_loops(garble(TEXT), EXPECTED)
 
 
 def test_spice_numbers():

@@ -24,8 +24,8 @@ Every inverter slice carries a self-shorted inverter on its own output and a wea
 |---|---|---|
 | skiaz_slice | cells/skiaz_slice.spice | inverter 9/0.15 and 24/0.15 µm with its common-mode loads, enable header and footer, current limit from vb |
 | skiaz_tg | cells/skiaz_tg.spice | two-step bootstrapped switch with half-size dummies; width 1 µm for in, 3 µm for ref |
-| skiaz_stage | cells/skiaz_stage.spice | four slices and the auto-zero short (nfet_01v8 30/0.15 µm, pfet 4/0.5 µm) with its dummies |
-| skiaz_half | cells/skiaz_half.spice | in and ref switches, Cc1 (6 × 50 fF), stage 1, Cc2 (4 × 50 fF), stage 2 |
+| skiaz_stage | cells/skiaz_stage.spice | four slices and the auto-zero short (nfet_01v8 20/0.15 µm, pfet 4/0.5 µm) with its dummies |
+| skiaz_half | cells/skiaz_half.spice | in and ref switches, Cc1 (6 × 50 fF), stage 1, Cc2 (4 × 50 fF), stage 2 with its short widened to 30/0.15 µm |
 | skiaz_bias | cells/skiaz_bias.spice | gate bias of the slices' current limits: four long nfets with their gates at vdd (about 50 µA at tt) into four diode pfet fingers, and 16 µm² of pfet decoupling |
 | skiaz_core | cells/skiaz_core.spice | signal and reference halves, bias, equalizers |
 | skiaz_clkgen | cells/skiaz_clkgen.spice | static CMOS phase generator, longer az1 to az2 gap in low power |

@@ -6,7 +6,7 @@ Each auto-zero loop is an inverter stage whose output y drives its own input a t
 
 loopgain_fast and loopgain_lowpower are command benches in the sign-off configuration (`python3 -m measure.loopgain fast` and `lowpower`). They take skiaz_core as extracted and skiaz_latch as schematic from the sign-off netlist, and simulate under the sign-off header and start-up file in the run's own folder.
 
-In the extracted netlist the input side of each short is the stage input net itself, so a break has to be made in the netlist. The bench reads the core's subcircuit, finds the devices whose channel joins a1s to y1s (and likewise a1r to y1r, a2s to y2s, a2r to y2r) under az1 or az1b (az2 or az2b for stage 2), moves each one's terminal on the stage input to a new net (a1s_break and so on), and adds the stage inputs, the break nets and the far plates fs and fr to the subcircuit's ports. The dummies and all wiring capacitance stay on the stage input. The devices found for every short must add up, by model, gate polarity and length, to the short of skiaz_stage's schematic within 1 %, which is the tolerance of LVS. The bench stops with an error, and no figure, when:
+In the extracted netlist the input side of each short is the stage input net itself, so a break has to be made in the netlist. The bench reads the core's subcircuit, finds the devices whose channel joins a1s to y1s (and likewise a1r to y1r, a2s to y2s, a2r to y2r) under az1 or az1b (az2 or az2b for stage 2), moves each one's terminal on the stage input to a new net (a1s_break and so on), and adds the stage inputs, the break nets and the far plates fs and fr to the subcircuit's ports. The dummies and all wiring capacitance stay on the stage input. The devices found for every short must add up, by model, gate polarity and length, to that stage's short in the schematics within 1 %, which is the tolerance of LVS. That short is skiaz_stage's own, plus any device that skiaz_half puts in parallel between the stage's input and output under its phases (stage 2's extra 10 µm). The bench stops with an error, and no figure, when:
 
 - a short has a device missing, doubled or of another size,
 - a device joins a stage input to its output under any other gate,
@@ -86,20 +86,20 @@ Far plates at ss_cold, fast mode, extracted core, each a copy of the sign-off ru
 
 Stage 2's margins moved by under 0.2 degrees in every variant. At tt in fast mode with vref 0.9 V the static switches alone gave 102.9 degrees against 93.2.
 
-### 30 µm shorts
+### Stage 2's 30 µm short
 
-The figures above were taken with 20/0.15 µm shorts. skiaz_stage now has a 30/0.15 µm short, and the bench refuses the drawn core, whose shorts no longer match the cell, until the layout is redrawn. A copy of the ss_cold run folder in fast mode, with two 5 µm fingers added to each of the four extracted shorts and one to each nfet dummy, was rerun by hand through `python3 -m measure.loopgain fast` under the configuration's start-up file. The unmodified copy, checked against the 20 µm cell, reproduced the table above.
+The figures above were taken with 20/0.15 µm shorts in both stages. Stage 2's short is now 30/0.15 µm, and the bench refuses the drawn core, whose stage 2 shorts no longer match the schematics, until the layout is redrawn. A copy of the ss_cold run folder in fast mode, with two 5 µm fingers added to each of stage 2's extracted shorts and one to each of their nfet dummies, was rerun by hand through `python3 -m measure.loopgain fast` under the configuration's start-up file. The unmodified copy, checked against the earlier cells, reproduced the table above.
 
-| Loop, ss_cold, fast mode, extracted core | 20 µm short | 30 µm short |
+| Loop, ss_cold, fast mode, extracted core | 20 µm shorts | stage 2 at 30 µm |
 |---|---|---|
-| stage 1 differential | 84.9 (168) | 88.1 (168) |
-| stage 1 common mode | 94.9 (164) | 97.5 (165) |
-| stage 2 differential | 88.0 (277) | 89.8 (271) |
-| stage 2 common mode | 99.0 (261) | 99.9 (262) |
+| stage 1 differential | 84.9 (168) | 84.7 (169) |
+| stage 1 common mode | 94.9 (164) | 94.7 (164) |
+| stage 2 differential | 88.0 (277) | 90.8 (270) |
+| stage 2 common mode | 99.0 (261) | 100.9 (260) |
 
 ## Not run
 
 - Mismatch samples.
 - The reference switches with their boosted gate, which no operating point can hold.
 - The core as schematic through this bench, since the finder reads the flat extracted netlist.
-- The 30 µm shorts at tt, ff_hot and in low power.
+- Stage 2's 30 µm short at tt, ff_hot and in low power.

@@ -12,7 +12,7 @@ Each half of skiaz_core is an input switch and a reference switch onto the far p
 | current limit pfet | 12/0.15 | 14 times skiaz_bias's diode, about 65 uA at tt, in triode at ss_cold |
 | enable header pfet / footer nfet | 24/0.15, 10/0.15 | little drop at the trip point |
 | gated-slice ties | 0.42/0.15 nfet | tie vp and vn to y while the slice is gated |
-| auto-zero short nfet / pfet | 30/0.15, 4/0.5 | gm·R of stage 2 well under 1 at ss_cold, so its output answers a step with one sign; the long pfet keeps its leakage from a railed output under 1 pA at ff, 85 °C |
+| auto-zero short nfet / pfet | 20/0.15, 4/0.5 (stage 2's nfet 30/0.15) | low resistance at ss_cold, and stage 2's gm·R well under 1 there, so its output answers a step with one sign; the long pfet keeps its leakage from a railed output under 1 pA at ff, 85 °C |
 | equalizers | 2/0.15 nfet_01v8_lvt | bring a pair's difference back before its shorts close |
 | in and ref switches | see switch.md | bootstrapped, under 1.5 kOhm over 0.3 to 1.4 V at ss_cold |
 | dummies | half of the device they face | on f for the switches, on the stage input for the shorts |

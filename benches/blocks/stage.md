@@ -157,10 +157,10 @@ The split devices were given drain and source areas of 0.29 µm times their widt
 
 The crossing is not a complex pole pair. In the slow part of the loop's answer the short carries the inverter's current, so y2 sits near (1 − gm·R)·a2, and at ss_cold in fast mode stage 2's gm·R was close to 1 in common mode (y2s/a2s ran from −0.05 to +0.05 over the decay). The output's own answer nearly cancelled, x1 was only the short's push during the kick, and the slow remainder from stage 1's common-mode recovery through Cc2 carried y2s past its end value. The multi-finger description moves that balance because SKY130 scales its corner shift of the threshold by a width term that reads the instance's W, the total width under nf. At ss_cold a 20/0.15 µm nfet with nf = 4 has a threshold 2.0 mV under each of its 5 µm fingers, while the model bin follows W/nf in both.
 
-The auto-zero short is therefore 30/0.15 µm (six fingers) with 15/0.15 µm of dummies in skiaz_stage. In copies of the run folders above with two fingers added to each of the four shorts and one to each nfet dummy, loopstep_fast and loopstep_lowpower read 0 at every step, corner and threshold, with x1 of the worst step 0.32 mV at ss_cold in fast mode. The fast bench at ss_cold still decides every pair right. The schematic with the new cell reads 0 at ss_cold and tt, and 0 with its devices split into single fingers. The drawn core keeps the 20 µm shorts until the layout is redrawn, so `signoff sim` still reads 8.14 to 8.17 % at ss_cold. Every trial, the waveforms and the cost at the strobe are in Ringing of the auto-zero loops.
+Stage 2's short is therefore 30/0.15 µm (six fingers) with 15/0.15 µm of nfet dummies, skiaz_stage's own 20 µm plus two fingers and a dummy finger in skiaz_half. Stage 1 keeps 20 µm, since its wider short cost offset and strobe signal. In copies of the run folders above with two fingers added to each of stage 2's shorts and one to each of their nfet dummies, loopstep_fast and loopstep_lowpower read 0 at every step, corner and threshold, with x1 of the worst step 0.32 mV at ss_cold in fast mode. The fast bench at ss_cold still decides every pair right. The schematic with the new cells reads 0 at ss_cold and tt, and 0 with its devices split into single fingers. The drawn core keeps the 20 µm shorts until the layout is redrawn, so `signoff sim` still reads 8.14 to 8.17 % at ss_cold. Every trial, the waveforms and the costs are in Ringing of the auto-zero loops.
 
 ### Not run
 
-- The loop-step benches at the crossings of the supply and temperature ranges, apart from two at ss, −40 °C (1.62 V with low resistors and capacitors, and 1.98 V), where copies read 0 with the 30 µm short.
+- The loop-step benches at the crossings of the supply and temperature ranges, apart from two at ss, −40 °C. At 1.62 V with low resistors and capacitors stage 1's common-mode step reads 2.62 % before the change and 1.83 % after it, and at 1.98 V every step reads 0.
 - The solver check at tt and ff_hot.
-- The block benches of this note with the 30 µm short.
+- The block benches of this note, which use skiaz_stage alone and so keep the 20 µm short.
