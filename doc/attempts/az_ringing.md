@@ -4,7 +4,7 @@ Both rows are judged on the loop-step benches, which hold the whole comparator i
 
 ## Result
 
-Stage 2's auto-zero short is now a 30/0.15 µm nfet_01v8 (six 5 µm fingers) with 15/0.15 µm of nfet dummies, in place of 20/0.15 µm with 10/0.15 µm. skiaz_stage keeps the 20 µm short, which stage 1 uses, and skiaz_half adds the other two fingers and one dummy finger beside stage 2. With that change in copies of the extracted core, both rows read 0 at tt, ss_cold and ff_hot for vref 0.3, 0.9 and 1.4 V, the fast bench at ss_cold decides every pair right, and six offset samples at ss_cold do not move beyond the stair's resolution. The drawn core still has the 20 µm shorts, so sign-off figures stay at 8.14 to 8.17 % until the layout is redrawn.
+Stage 2's auto-zero short is now a 30/0.15 µm nfet_01v8 (six 5 µm fingers) with 15/0.15 µm of nfet dummies, in place of 20/0.15 µm with 10/0.15 µm. skiaz_stage keeps the 20 µm short, which stage 1 uses, and skiaz_half adds the other two fingers and one dummy finger beside stage 2. With that change in copies of the extracted core, both rows read 0 at tt, ss_cold and ff_hot for vref 0.3, 0.9 and 1.4 V, the fast bench at ss_cold decides every pair right, and six offset samples at ss_cold move by at most 0.5 mV (two stair steps), with |mean| + 3σ of 3.56 mV against 3.92 mV before. The drawn core still has the 20 µm shorts, so sign-off figures stay at 8.14 to 8.17 % until the layout is redrawn.
 
 | Device, stage 2, each half | Drawn | Needed |
 |---|---|---|
@@ -110,7 +110,7 @@ Offset, from `signoff sim signoff/skiaz.toml offset --corner ss_cold --samples 6
 
 The stair's step is 0.25 mV, and six samples give no more than a sign of the trend.
 
-Two crossings at ss, −40 °C, with the run's header edited (loopstep_fast, vref 0.9 V, every step listed by its worse half):
+Two crossings at ss, −40 °C, with the run's header edited (loopstep_fast, vref 0.9 V, the worst step over both halves):
 
 | Crossing | 20 µm | stage 2 at 30 µm | both stages at 30 µm |
 |---|---|---|---|
