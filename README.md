@@ -223,6 +223,6 @@ Every figure not met is listed in signoff/pending, which CI prints. Every part o
 
 The offset row is missed at ss_cold on the extracted core. Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the 90 to 114 fF of wiring on each extracted stage output lowers (doc/attempts/offset.md). Closing it needs stage outputs with far less wiring or a latch input that is auto-zeroed too, which changes the plan. The fast settle row is missed at ss_cold, where the first window follows the vref pin's recovery from the deck's far start through the bench's 1 kOhm. In low-power mode at ss_cold a near level that arrives 20 ns before the edge after a full-range level is still misread, because one slice's gm cannot recover in time, so the low-power setup time at that corner is longer than 20 ns.
 
-The fast ringing row is missed at ss_cold (8.2 % at every threshold) by stage 2's common-mode step: y2s follows the kicked a2s, is pulled 19.5 uV through its end value and comes back. The schematic reads 0, but with its multi-finger devices split into single fingers, as the extraction gives them, it reads 9.5 %, so the loop as drawn crosses its end value at ss_cold (benches/blocks/stage.md).
+The fast ringing row is missed at ss_cold (8.2 % at every threshold) on the drawn core by stage 2's common-mode step. Stage 2's gm·R was close to 1 there, so the output's own answer nearly cancelled and a small slow remainder carried y2s past its end value. Stage 2's short is now 30/0.15 µm in the schematics, and copies of the extracted core with two fingers added to each stage 2 short read 0 in both loop-step benches at every corner and threshold (Ringing of the auto-zero loops). Until layout/core.py draws those fingers and one more dummy finger each, LVS of the core fails and the loop-gain bench refuses the drawn core.
 
 The model_offset row is met with no margin at ss_cold, vref 1.4 V, where the model's 0.125 mV and the transistors' -0.375 mV differ by exactly the 0.5 mV limit. The model gives both halves the signal half's measured steps, so it cannot follow the 0.25 to 0.75 mV by which the transistors' offset without mismatch moves with vref, which comes from differences between the two drawn halves.
