@@ -100,6 +100,14 @@ Every step of every run reads 0. The fast bench at ss_cold, in copies with the s
 
 The wider short costs 5 to 7 % of the differential signal at the strobe. The unjudged whole-circuit figure reads the charge sharing of a closing short, as noted in the architecture.
 
+At vref 0.9 V, from `signoff sim signoff/skiaz.toml fast --corner tt,ff_hot --at vref=0.9 -j 1` and `signoff sim signoff/skiaz.toml lowpower --corner ss_cold --at vref=0.9 -j 1` and copies of their run folders, every decision stays right:
+
+| Bench, corner | errors | delay_ns | strobe_diff_min_mv | settle_ratio |
+|---|---|---|---|---|
+| fast, tt | 0 (0 before) | 0.832 (0.833) | 66.4 (70.5) | 0.347 (0.345) |
+| fast, ff_hot | 0 (0) | 0.668 (0.673) | 34.5 (36.5) | 0.424 (0.543) |
+| lowpower, ss_cold | 0 (0) | | 62.9 (65.0) | 0.258 (0.247) |
+
 Offset, from `signoff sim signoff/skiaz.toml offset --corner ss_cold --samples 6 -j 2` (extracted core as drawn at d89e139) and copies of its six run folders. Fingers placed inside the core shift the mismatch draws of every device that follows them, the latch's among them: a control copy with the same added lines tied to vss moved one sample by 1.25 mV. The added fingers were therefore placed at the end of the deck, on the core's nets by their flattened names, so every drawn device keeps its own draw. That placement reproduced the loop-step figures of the copies above exactly.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | |mean| + 3σ |
@@ -127,7 +135,7 @@ On the schematic with the new cells (`--schematic`, ss_cold and tt, vref 0.9 V) 
 
 - The loop-step, fast, low-power, late-step and offset benches on a redrawn layout. Sign-off runs use the drawn core, which still has 20 µm shorts, and the loop-gain bench refuses that core.
 - The offset row's 30 samples with the wider short, and the offset at tt and ff_hot.
-- The low-power, late-step and ripple benches with the change, and the fast bench at tt and ff_hot.
+- The late-step, ripple, startup and noise benches with the change, the low-power bench at tt and ff_hot, and both decision benches at vref 0.3 and 1.4 V outside ss_cold.
 - The loop-step benches at the other crossings of the supply and temperature ranges.
 
 ## Earlier attempts on the whole-circuit figure
