@@ -100,4 +100,4 @@ In low power at ff, 85 °C, 1.62 V on the extracted core, vref 0.45 V, a split s
 
 ## Output of stage 2 balanced between its short and its inverter
 
-The loop-step bench in fast mode read 8.14 to 8.17 % at ss_cold on the extracted core, from stage 2's common-mode step, while the loop-gain bench gave that loop 99 degrees of margin (`signoff sim signoff/skiaz.toml loopstep_fast --corner ss_cold --at vref=0.3,0.9,1.4`). With the 20/0.15 µm short, gm·R of stage 2 was close to 1 there, so the short's push on y2 and the inverter's pull nearly cancelled in the slow part of the answer, x1 was only the push during the kick, and the slow remainder from stage 1's recovery through Cc2 carried y2s past its end value. The schematic read 0 because its multi-finger devices get a corner threshold shift scaled by their total width, 2 mV off the extracted fingers, which tips that balance. Stage 2's short is now 30/0.15 µm with 15/0.15 µm of dummies, and copies of the extracted core with that change read 0 in both loop-step benches at tt, ss_cold and ff_hot (Ringing of the auto-zero loops). The layout must add two 5 µm fingers to each of stage 2's two shorts and one to each of their nfet dummies.
+The loop-step bench in fast mode read 8.14 to 8.17 % at ss_cold on the extracted core, from stage 2's common-mode step, while the loop-gain bench gave that loop 99 degrees of margin (`signoff sim signoff/skiaz.toml loopstep_fast --corner ss_cold --at vref=0.3,0.9,1.4`). With the 20/0.15 µm short, gm·R of stage 2 was close to 1 there, so the short's push on y2 and the inverter's pull nearly cancelled in the slow part of the answer, x1 was only the push during the kick, and the slow remainder from stage 1's recovery through Cc2 carried y2s past its end value. The schematic read 0 because its multi-finger devices differ slightly from the extracted fingers (among other things, a corner threshold shift scaled by their total width, 2 mV off the fingers' at ss_cold), which tips that balance. Stage 2's short is now 30/0.15 µm with 15/0.15 µm of dummies, and copies of the extracted core with that change read 0 in both loop-step benches at tt, ss_cold and ff_hot (Ringing of the auto-zero loops). The layout must add two 5 µm fingers to each of stage 2's two shorts and one to each of their nfet dummies.

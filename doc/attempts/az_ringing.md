@@ -32,7 +32,7 @@ Waveforms of step 4 at ss_cold, vref 0.9 V, in µV from the value at the end of 
 | y2s, 30 µm | 322.1 | 218.6 | 126.6 | 78.8 | 30.6 | 5.1 |
 | y1s, 30 µm | 560 | 189 | −50.5 | −88.3 | −51.6 | −8.0 |
 
-The figure at 20 µm sits on the edge of that balance, so it moves with anything that moves gm·R. With every 5 µm finger of stage 2's short narrowed to 4.999 µm it read 6.27 %, and with every finger widened to 5.001 µm 7.47 %, against 8.14 %. Part of that spread is the solver's, which leaves up to 2.7 % of x1 inside the first 0.5 ns (Stage pair, "Solver check"). The schematic's multi-finger devices are such a change. SKY130's corner shift of the threshold is scaled by a width term that reads the instance's W, which under nf is the total width, so at ss_cold a 20/0.15 µm nfet with nf = 4 has a threshold 2.0 mV lower than each of its 5 µm fingers as extracted (781.1 against 783.1 mV at Vgs 1.62 V, Vds 50 mV, one-device deck under the sign-off start-up file). At tt the two are identical. The model bin is chosen by W/nf in both. That difference, with the schematic's junction areas, is enough to take the schematic's 0 to 9.7 % when its devices are split into single fingers.
+The figure at 20 µm sits on the edge of that balance, so it moves with anything that moves gm·R. With every 5 µm finger of stage 2's short narrowed to 4.999 µm it read 6.27 %, and with every finger widened to 5.001 µm 7.47 %, against 8.14 %. Part of that spread is the solver's, which leaves up to 2.7 % of x1 inside the first 0.5 ns (Stage pair, "Solver check"). The schematic's multi-finger devices are such a change. SKY130's corner shift of the threshold is scaled by a width term that reads the instance's W, which under nf is the total width, so at ss_cold a 20/0.15 µm nfet with nf = 4 has a threshold 2.0 mV lower than each of its 5 µm fingers as extracted (781.1 against 783.1 mV at Vgs 1.62 V, Vds 50 mV, one-device deck under the sign-off start-up file). At tt the two are identical. The model bin is chosen by W/nf in both. Splitting the schematic's devices into single fingers changes that threshold term and the junction perimeters, and takes its figure from 0 to 9.7 %. Which of the two matters more was not separated.
 
 ## Runs
 
