@@ -4,7 +4,7 @@ Both rows are judged on the loop-step benches, which hold the whole comparator i
 
 ## Result
 
-Stage 2's auto-zero short is now a 30/0.15 µm nfet_01v8 (six 5 µm fingers) with 15/0.15 µm of nfet dummies, in place of 20/0.15 µm with 10/0.15 µm. skiaz_stage keeps the 20 µm short, which stage 1 uses, and skiaz_half adds the other two fingers and one dummy finger beside stage 2. With that change in copies of the extracted core, both rows read 0 at tt, ss_cold and ff_hot for vref 0.3, 0.9 and 1.4 V, the fast bench at ss_cold decides every pair right, and six offset samples at ss_cold move by at most 0.5 mV (two stair steps), with |mean| + 3σ of 3.56 mV against 3.92 mV before. The drawn core still has the 20 µm shorts, so sign-off figures stay at 8.14 to 8.17 % until the layout is redrawn.
+Stage 2's auto-zero short is now a 30/0.15 µm nfet_01v8 (six 5 µm fingers) with 15/0.15 µm of nfet dummies, in place of 20/0.15 µm with 10/0.15 µm. skiaz_stage keeps the 20 µm short, which stage 1 uses, and skiaz_half adds the other two fingers and one dummy finger beside stage 2. With that change in copies of the extracted core, both rows read 0 at tt, ss_cold and ff_hot for vref 0.3, 0.9 and 1.4 V, the fast bench at ss_cold decides every pair right, and twelve offset samples at ss_cold move by at most 0.5 mV (two stair steps), with |mean| + 3σ of 4.11 mV against 4.17 mV before. The drawn core still has the 20 µm shorts, so sign-off figures stay at 8.14 to 8.17 % until the layout is redrawn.
 
 | Device, stage 2, each half | Drawn | Needed |
 |---|---|---|
@@ -108,15 +108,15 @@ At vref 0.9 V, from `signoff sim signoff/skiaz.toml fast --corner tt,ff_hot --at
 | fast, ff_hot | 0 (0) | 0.668 (0.673) | 34.5 (36.5) | 0.424 (0.543) |
 | lowpower, ss_cold | 0 (0) | | 62.9 (65.0) | 0.258 (0.247) |
 
-Offset, from `signoff sim signoff/skiaz.toml offset --corner ss_cold --samples 6 -j 2` (extracted core as drawn at d89e139) and copies of its six run folders. Fingers placed inside the core shift the mismatch draws of every device that follows them, the latch's among them: a control copy with the same added lines tied to vss moved one sample by 1.25 mV. The added fingers were therefore placed at the end of the deck, on the core's nets by their flattened names, so every drawn device keeps its own draw. That placement reproduced the loop-step figures of the copies above exactly.
+Offset, from `signoff sim signoff/skiaz.toml offset --corner ss_cold --samples 12 -j 2` (extracted core as drawn at d89e139, σ 1.24 mV as signoff printed it) and copies of its run folders. Fingers placed inside the core shift the mismatch draws of every device that follows them, the latch's among them: a control copy with the same added lines tied to vss moved one sample by 1.25 mV. The added fingers were therefore placed at the end of the deck, on the core's nets by their flattened names, so every drawn device keeps its own draw. That placement reproduced the loop-step figures of the copies above exactly. Offsets in mV:
 
-| Sample | 1 | 2 | 3 | 4 | 5 | 6 | |mean| + 3σ |
-|---|---|---|---|---|---|---|---|
-| 20 µm (mV) | 0.375 | −0.875 | 1.125 | 2.375 | −0.125 | 0.625 | 3.92 |
-| stage 2 at 30 µm | 0.375 | −0.875 | 1.125 | 1.875 | −0.125 | 1.125 | 3.56 |
-| both stages at 30 µm | 0.625 | −1.375 | 0.875 | 2.875 | −0.625 | 0.625 | 4.87 |
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | |mean| + 3σ |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 20 µm | 0.375 | −0.875 | 1.125 | 2.375 | −0.125 | 0.625 | 1.375 | −0.625 | 0.625 | 1.875 | 0.625 | −2.125 | 4.17 |
+| stage 2 at 30 µm | 0.375 | −0.875 | 1.125 | 1.875 | −0.125 | 1.125 | 1.625 | −0.625 | 0.625 | 1.875 | 0.625 | −2.125 | 4.11 |
+| both stages at 30 µm | 0.625 | −1.375 | 0.875 | 2.875 | −0.625 | 0.625 | | | | | | | 4.87 (6 samples, 3.92 before) |
 
-The stair's step is 0.25 mV, and six samples give no more than a sign of the trend.
+The stair's step is 0.25 mV. With stage 2 widened, three of twelve samples move by one or two steps, in both directions, and the spread is unchanged. With both stages widened five of six move.
 
 Two crossings at ss, −40 °C, with the run's header edited (loopstep_fast, vref 0.9 V, the worst step over both halves):
 
@@ -134,7 +134,7 @@ On the schematic with the new cells (`--schematic`, ss_cold and tt, vref 0.9 V) 
 ## Not run
 
 - The loop-step, fast, low-power, late-step and offset benches on a redrawn layout. Sign-off runs use the drawn core, which still has 20 µm shorts, and the loop-gain bench refuses that core.
-- The offset row's 30 samples with the wider short, and the offset at tt and ff_hot.
+- The offset row's 30 samples with the wider short (12 were run), and the offset at tt and ff_hot.
 - The late-step, ripple, startup and noise benches with the change, the low-power bench at tt and ff_hot, and both decision benches at vref 0.3 and 1.4 V outside ss_cold.
 - The loop-step benches at the other crossings of the supply and temperature ranges.
 
