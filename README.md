@@ -25,7 +25,7 @@ Every inverter slice carries a self-shorted inverter on its own output and a wea
 | skiaz_slice | cells/skiaz_slice.spice | inverter 9/0.15 and 24/0.15 µm with its common-mode loads, enable header and footer, current limit from vb |
 | skiaz_tg | cells/skiaz_tg.spice | two-step bootstrapped switch with half-size dummies; width 1 µm for in, 3 µm for ref |
 | skiaz_stage | cells/skiaz_stage.spice | four slices and the auto-zero short (nfet_01v8 20/0.15 µm, pfet 4/0.5 µm) with its dummies |
-| skiaz_half | cells/skiaz_half.spice | in and ref switches, Cc1 (6 × 50 fF), stage 1, Cc2 (4 × 50 fF), stage 2 |
+| skiaz_half | cells/skiaz_half.spice | in and ref switches, Cc1 (6 × 50 fF), stage 1, Cc2 (4 × 50 fF), stage 2 with its short widened to 30/0.15 µm |
 | skiaz_bias | cells/skiaz_bias.spice | gate bias of the slices' current limits: four long nfets with their gates at vdd (about 50 µA at tt) into four diode pfet fingers, and 16 µm² of pfet decoupling |
 | skiaz_core | cells/skiaz_core.spice | signal and reference halves, bias, equalizers |
 | skiaz_clkgen | cells/skiaz_clkgen.spice | static CMOS phase generator, longer az1 to az2 gap in low power |
@@ -241,6 +241,6 @@ Every figure not met is listed in signoff/pending, which CI prints. Every part o
 
 The offset row is missed at ss_cold and ff_hot on the extracted core, with 3.99 and 3.17 mV at 2ef2374, where the layout before it missed it at ss_cold only (5.31 mV, and 2.16 mV at ff_hot). At ss_cold the latch is strobed about 0.3 ns after `in` falls, while the in switch's main gate falls and its plate is reset 0.2 to 0.4 ns later, during the latch's regeneration. On the schematic the main gate is down 0.09 ns before the strobe, so the wiring of the extracted boost logic moves the switch's opening past it, and the extracted boost is 21 % under the schematic's ("Residual offset at ss_cold on the extracted core", section "The in switch's opening sequence"). Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the 90 to 114 fF of wiring on each extracted stage output lowers (doc/attempts/offset.md). Closing it needs stage outputs with far less wiring or a latch input that is auto-zeroed too, which changes the plan. The fast settle row is missed at ss_cold, where the first window follows the vref pin's recovery from the deck's far start through the bench's 1 kOhm. In low-power mode at ss_cold a near level that arrives 20 ns before the edge after a full-range level is still misread, because one slice's gm cannot recover in time, so the low-power setup time at that corner is longer than 20 ns.
 
-The fast ringing row is missed at ss_cold (8.2 % at every threshold) by stage 2's common-mode step: y2s follows the kicked a2s, is pulled 19.5 uV through its end value and comes back. The schematic reads 0, but with its multi-finger devices split into single fingers, as the extraction gives them, it reads 9.5 %, so the loop as drawn crosses its end value at ss_cold (benches/blocks/stage.md).
+The fast ringing row is missed at ss_cold (8.2 % at every threshold) on the drawn core by stage 2's common-mode step. Stage 2's gm·R was close to 1 there, so the output's own answer nearly cancelled and a small slow remainder carried y2s past its end value. Stage 2's short is now 30/0.15 µm in the schematics, and copies of the extracted core with two fingers added to each stage 2 short read 0 in both loop-step benches at every corner and threshold (Ringing of the auto-zero loops). Until layout/core.py draws those fingers and one more dummy finger each, LVS of the core fails and the loop-gain bench refuses the drawn core.
 
 The model_offset row is met with no margin at ss_cold, vref 1.4 V, where the model's 0.125 mV and the transistors' -0.375 mV differ by exactly the 0.5 mV limit. The model gives both halves the signal half's measured steps, so it cannot follow the 0.25 to 0.75 mV by which the transistors' offset without mismatch moves with vref, which comes from differences between the two drawn halves.
