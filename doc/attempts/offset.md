@@ -43,6 +43,14 @@ Times are in ns after `in` falls. The schematic row is sample 1 of `signoff sim 
 
 The errors are in mV. The latch is strobed 0.29 to 0.32 ns after `in` falls, before the tracking pfet, the boost logic and the main switch have opened, and the main gate falls and the plate is reset 0.2 to 0.4 ns later, inside the 0.55 to 0.59 ns the latch takes to split its outputs. No step leaves a differential error that follows the sample's offset. At the strobe and when the outputs split, the error of the two samples of one layout differs by 0.55 mV at most, against 5.75 and 3.25 mV between their offsets. In between, during the main gate's fall at 2ef2374, it differs by 3.5 mV, but in the opposite sense to the offsets, and it has gone again when the outputs split. What the steps do move is the common mode of both plates. With the layout of 59c3467 it rises by 9.3 to 9.7 mV before the strobe and peaks at 12 mV while the latch regenerates. With that of 2ef2374 it rises by 3.4 mV before the strobe, and the main gates' fall then pulls both plates down to about -18 mV by 1 ns after `in` falls. The random part of the offset is therefore most likely formed after the strobe, while the latch regenerates on plates that the switch's last steps are still moving together, through the two halves' mismatch, and not by charge that one step leaves on the plates. The main gate should be down and the plate reset before lclk rises, with a margin that holds with the extracted loads, so the boost logic needs far less wiring, or the strobe should follow the main gate's fall rather than `in`.
 
+## Self-timed closing of the shorts
+
+With the shorts closing from the clock generator's replica of the reference switch's boost command, every short closes within 7 mV of its stored point at ss_cold, against up to 173 mV before. On the layout of 59c3467 the ss_cold figure stays 5.31 mV (sigma 1.66 mV, `signoff sim signoff/skiaz.toml offset --corner ss_cold` on the extracted core at commit 05589c0), so the memory of the previous level was not what spread the offset.
+
+## A strobe after the in switch's gate
+
+A trial clock generator delayed lclk until a replica of the in switch's opening (its boot, bootb and cascoded gate pull-down with their loads) had fallen, so that the latch would strobe on plates that no switch moves any more. In the clock generator's block bench at ss_cold lclk then rose 1.08 ns after clk instead of 0.52 ns, and with the whole chain's 1.5 ns from clk to out at that corner the delay row's 2 ns would be missed, so the trial was not kept and no offset run was made with it. The main gate can fall before the strobe only if the boost logic's own wiring shrinks, which the next layout must do.
+
 ## What the runs show
 
 On the schematic of the same design the ss_cold figure is 1.71 mV (sigma 0.54 mV, `signoff sim ... offset --corner ss_cold --schematic`), so the extracted core triples the spread. Copies of one extracted ss_cold run without mismatch, with a 50 mV source in series with the gates of one group of the signal half's devices, moved the transition by 2.75 mV for stage 1's main nfets, -3.75 mV for its main pfets, 4.0 mV for stage 2's main nfets and -0.75 mV for its pfets, 1.25 to 1.5 mV for stage 1's loads and short, and under 1 mV for the input and reference switches; auto-zero should remove all of these. With 10 mV sources and a 40 ns period stage 1's share went to zero and stage 2's halved, so the stored trip points are not complete within the 50 MS/s phases at ss_cold. A 1 nF capacitor from vb to vdd changed none of these figures, and neither did holding the equalizers open.
