@@ -404,21 +404,23 @@ def slice_cell(layout, devices, name, tracks):
     return block
 
 
-def short_cell(layout, name, tracks):
-    """One auto-zero short (nfet 20/0.15, pfet 4/0.5) with its half-size dummies beside it on s.
+def short_cell(layout, name, tracks, fingers=4):
+    """One auto-zero short (nfet fingers x 5/0.15, pfet 4/0.5) with its half-size dummies beside it on s.
 
     The dummies' strips reach both their bars, so they carry s between the band and the
     shorts' s bars.  s and y of both rows share stubs at s_x and y_x.
     """
     block = Block(layout, name)
-    xdn = mos(layout, name + "_dn", "n", 5.0, 0.15, ["s", "s", "s"], {"s": "both"}, head="left")
-    xsn = mos(layout, name + "_sn", "n", 5.0, 0.15, ["s", "y", "s", "y", "s"], {"s": "bottom", "y": "top"})
+    dummies = fingers // 2
+    xdn = mos(layout, name + "_dn", "n", 5.0, 0.15, ["s"] * (dummies + 1), {"s": "both"}, head="left")
+    xsn = mos(layout, name + "_sn", "n", 5.0, 0.15, ["s", "y"] * (fingers // 2) + ["s"],
+              {"s": "bottom", "y": "top"})
     xdp = mos(layout, name + "_dp", "p", 2.0, 0.5, ["s", "s"], {"s": "both"}, gate="bottom", head="left")
     xsp = mos(layout, name + "_sp", "p", 4.0, 0.5, ["s", "y"], {"s": "top", "y": "bottom"}, gate="bottom",
               head="left")
-    s_x, y_x = 1.5, 3.6
     n = {"dn": block.place(xdn, 1.25, 0)}
     n["sn"] = block.place(xsn, 1.25 + xdn.dx + 0.35, 0)
+    s_x, y_x = 1.5, n["sn"].x + xsn.centers[1] + 0.245
     p = {"dp": block.place(xdp, 0.7, PFET_Y)}
     p["sp"] = block.place(xsp, y_x - xsp.centers[1], PFET_Y)
     block.width = n["sn"].x + xsn.dx + 0.83
@@ -452,6 +454,7 @@ def eq_cell(layout, tracks):
 
 class StageCells:
     def __init__(self, layout):
+        self.layout = layout
         devices = Devices(layout)
         common = {"en": "en", "enb": "enb", "vb": "vb", "vss": "vss", "vdd": "vdd"}
         signal = dict(common, a="a_s", y="y_s", yo="y_r")
@@ -463,10 +466,12 @@ class StageCells:
             "r": slice_cell(layout, devices, "slice_r", reference),
             "r0": slice_cell(layout, devices, "slice_r0", dict(reference, **on)),
         }
-        shared = {"az": "az", "azb": "azb"}
-        self.short_s = short_cell(layout, "short_s", dict(shared, s="a_s", y="y_s"))
-        self.short_r = short_cell(layout, "short_r", dict(shared, s="a_r", y="y_r"))
         self.eq = eq_cell(layout, {"p": "y_s", "q": "y_r", "g": "eq"})
+
+    def shorts(self, name, fingers):
+        shared = {"az": "az", "azb": "azb"}
+        return (short_cell(self.layout, name + "_short_s", dict(shared, s="a_s", y="y_s"), fingers),
+                short_cell(self.layout, name + "_short_r", dict(shared, s="a_r", y="y_r"), fingers))
 
 
 def riser(block, x, rail, *tracks):
@@ -477,16 +482,18 @@ def riser(block, x, rail, *tracks):
         block.via2(x, y)
 
 
-def stage_row(layout, cells):
+def stage_row(layout, cells, name, fingers):
     """Both halves of one stage: slices s r r s0 | short_s eq short_r | r0 s s r.
 
     Counted from the centre the signal half's slices sit at -4, -1, 2, 3 and the reference
     half's at -3, -2, 1, 4, so the halves share one centroid and mirror each other.
     """
-    block = Block(layout, "stage")
+    block = Block(layout, name)
+    short_s, short_r = cells.shorts(name, fingers)
+    parts = dict(cells.slices, short_s=short_s, eq=cells.eq, short_r=short_r)
     x = ROW_MARGIN
     for key in ("s", "r", "r", "s0", "short_s", "eq", "short_r", "r0", "s", "s", "r"):
-        cell, mirror = cells.slices.get(key) or getattr(cells, key), key == "short_r"
+        cell, mirror = parts[key], key == "short_r"
         if key == "eq":
             block.center = x + cell.width / 2
         block.place(cell, x + cell.width if mirror else x, 0, mirror)
@@ -494,7 +501,7 @@ def stage_row(layout, cells):
     block.width = width = x + ROW_MARGIN
 
     # tracks, the shorts' and equalizer's ending past the centre
-    shorts_end = block.center + cells.eq.width / 2 + cells.short_r.width
+    shorts_end = block.center + cells.eq.width / 2 + short_r.width
     ends = {"az": shorts_end, "azb": shorts_end, "eq": block.center + 1.5}
     for net in TRACKS:
         y = track_y(net)
@@ -1234,7 +1241,8 @@ def strap(block, x, y0, y1, *landings):
 
 def core(layout):
     cells = StageCells(layout)
-    stage = stage_row(layout, cells)
+    stage1 = stage_row(layout, cells, "stage1", 4)
+    stage2 = stage_row(layout, cells, "stage2", 6)
     cc1 = cc1_array(layout)
     cc2 = cc2_array(layout)
 
@@ -1251,8 +1259,8 @@ def core(layout):
     entries = [(switches[0], lefts[0], False), (switches[1], lefts[1], False),
                (switches[2], 2 * center - lefts[1], True), (switches[3], 2 * center - lefts[0], True)]
     width = 2 * center
-    shift = center - stage.center
-    vb_x = shift + stage.width - 1.65
+    shift1, shift2 = center - stage1.center, center - stage2.center
+    vb_x = shift1 + stage1.width - 1.65
 
     # the reference half's routing mirrors the signal half's, its input switch's pin on a track of
     # its own that joins vref at the right end
@@ -1287,9 +1295,9 @@ def core(layout):
     top.place(row, 0, 0)
     top.place(bias_row, bias_left, bias_y)
     top.place(cc1, center, cc1_y)
-    top.place(stage, shift, stage1_y)
+    top.place(stage1, shift1, stage1_y)
     top.place(cc2, center, cc2_y)
-    top.place(stage, shift, stage2_y)
+    top.place(stage2, shift2, stage2_y)
 
     def half(net, s, r):
         return s if net == "s" else r
@@ -1329,7 +1337,7 @@ def core(layout):
         strap(top, center + x, cc2_y + 2.2, y, y)
 
     # enables and bias shared by both stages
-    for x, net in ((shift + 1.65, "en"), (shift + 2.45, "enb")):
+    for x, net in ((shift1 + 1.65, "en"), (shift1 + 2.45, "enb")):
         ys = [stage1_y + track_y(net), stage2_y + track_y(net)]
         strap(top, x, ys[0], ys[1], *ys)
     ys = [bias_y + bias_row.track_y["vb"], stage1_y + track_y("vb"), stage2_y + track_y("vb")]
@@ -1355,11 +1363,12 @@ def core(layout):
     # for a label would pass the signal half's switches only
     ports = [(net, M2 if net in row.on_m2 else M3, max(0.3, row.spans[net][0] + 0.3), row.track_y[net])
              for net in ("inp", "vref", "in", "inb", "ref", "refb")]
-    for index, y in ((1, stage1_y), (2, stage2_y)):
+    for index, x, y in ((1, shift1, stage1_y), (2, shift2, stage2_y)):
         for net, name in (("az", "az%d"), ("azb", "az%db"), ("eq", "eq%d")):
-            ports.append((name % index, M3, shift + 0.3, y + track_y(net)))
-    ports += [(name, M3, shift + 0.3, y + track_y(net)) for name, y, net in (
-        ("en", stage1_y, "en"), ("enb", stage1_y, "enb"), ("y2s", stage2_y, "y_s"), ("y2r", stage2_y, "y_r"))]
+            ports.append((name % index, M3, x + 0.3, y + track_y(net)))
+    ports += [(name, M3, x + 0.3, y + track_y(net)) for name, x, y, net in (
+        ("en", shift1, stage1_y, "en"), ("enb", shift1, stage1_y, "enb"),
+        ("y2s", shift2, stage2_y, "y_s"), ("y2r", shift2, stage2_y, "y_r"))]
     ports += [("vdd", M4, 0.85, stage1_y + 20.0), ("vss", M1, -RING, stage1_y + 20.0)]
     for name, layer, x, y in ports:
         top.center_box(layer, x, y, 0.3, 0.14 if layer == M2 else 0.3)
