@@ -1303,15 +1303,28 @@ def core(layout):
         return s if net == "s" else r
 
     # Cc1 bottom plates to the bus, its dummies to the vdd rail
-    bus_y = {"s": rail_y + 0.9, "r": rail_y + 1.6}
+    # each half's bus runs on the lower level over its own half and on the upper level over the
+    # other, so both far plates lie equally close to the in switches' wiring below; the signal
+    # half's bus crosses the reference half's on m4 at the centre line
+    low, high = rail_y + 0.9, rail_y + 1.6
+    reach = max(abs(x) for _, x, _ in cc1.bottoms) + 0.2
+    outer = center - bus_x["s"] + 0.2
+    top.box(M3, center - outer, low - 0.2, center - 0.6, low + 0.2)
+    top.box(M3, center + 0.6, high - 0.2, center + reach, high + 0.2)
+    top.via3(center - 0.8, low)
+    top.via3(center + 0.8, high)
+    top.box(M4, center - 1.05, low - 0.25, center - 0.55, high + 0.25)
+    top.box(M4, center - 1.05, high - 0.25, center + 1.05, high + 0.25)
+    top.box(M3, center - 0.2, low - 0.2, center + outer, low + 0.2)
+    top.box(M3, center - reach, high - 0.2, center + 0.2, high + 0.2)
+    top.box(M3, center - 0.2, low - 0.2, center + 0.2, high + 0.2)
     for side in ("s", "r"):
-        xs = [center + x for net, x, _ in cc1.bottoms if net == side] + [bus_x[side]]
-        top.box(M3, min(xs) - 0.2, bus_y[side] - 0.2, max(xs) + 0.2, bus_y[side] + 0.2)
         y = row.track_y[half(side, "fs", "fr")]
-        strap(top, bus_x[side], y, bus_y[side], y, bus_y[side])
+        strap(top, bus_x[side], y, low, y, low)
     for net, x, y in cc1.bottoms:
-        top.box(M2, center + x - 0.15, bus_y[net], center + x + 0.15, cc1_y + y)
-        top.via2(center + x, bus_y[net])
+        bus_y = low if (x < 0) == (net == "s") else high
+        top.box(M2, center + x - 0.15, bus_y, center + x + 0.15, cc1_y + y)
+        top.via2(center + x, bus_y)
     for x, y in cc1.dummies:
         top.box(M2, center + x - 0.15, rail_y, center + x + 0.15, cc1_y + y)
         top.via1(center + x, rail_y)
