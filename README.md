@@ -91,7 +91,7 @@ Every figure below comes from one `make test` (pytest, then `signoff run` on sig
 | idd_fast (mA) | 1.4 | 1.24 | | | met |
 | idd_lowpower (uA) | 400 | 326 | | | met |
 | az_settle_fast: share of the phase | 0.8 | 0.68 | 0.95 | 0.55 | pending |
-| az_ringing_fast (%), loop-step bench | 2 | 0 | 8.16 | 0 | pending |
+| az_ringing_fast (%), loop-step bench | 2 | 0 | 0 | 0 | met |
 | az_settle_lowpower: share of the phase | 0.8 | 0.21 | 0.26 | 0.42 | met |
 | az_ringing_lowpower (%), loop-step bench | 2 | 0 | 0 | 0 | met |
 | startup: cycles after the ramp, vref 0.9 V | 2 | 0 | 1 | 0 | met |
@@ -108,11 +108,11 @@ Every figure below comes from one `make test` (pytest, then `signoff run` on sig
 | flow_setup, flow_hold: worst slack over the slow and fast corners (ns) | at least 0 | 7.79 / 0.229 | | | met |
 | flow_violations, flow_derate (%), flow_period (ns) | 0, at least 5, at most 20 | 0, 5, 20 | | | met |
 
-The two az_ringing rows come from the loop-step benches alone, run with `signoff sim` on the extracted core at commit c6b2316 (benches/blocks/stage.md), and not from that run.
+The two az_ringing rows come from the loop-step benches alone, run with `signoff sim` on the extracted core, and not from that run: az_ringing_lowpower at commit c6b2316 (benches/blocks/stage.md) and az_ringing_fast at c3a6459, the first layout with stage 2's 30 µm shorts, at tt, ss_cold and ff_hot for vref 0.3, 0.9 and 1.4 V.
 
 signoff/core.toml ends in SIGNOFF PASS: zero DRC errors, an LVS match, the extraction and core_decide on the extracted core, and its planted layout fault is caught by LVS. signoff/skiaz.toml ends in SIGNOFF OPEN with the rows marked pending above, and its three planted faults are caught: the swapped latch outputs by decide_typical (10 wrong decisions at tt), the signal half's input dummies drawn at full size by model_offset (1.5 mV at ss_cold, vref 0.9 V) and the one-flop speed synchronizer by logic_bench (3625 failed checks).
 
-The stability rows az_stability_fast and az_stability_lowpower were not part of that run. Their loop-gain benches, run alone with `signoff sim` at tt, ss_cold and ff_hot for vref 0.3, 0.9 and 1.4 V on the extracted core, give a least phase margin of 84.9 degrees in fast mode and 95.8 degrees in low power, both at ss_cold (Auto-zero loop gain, Results).
+The stability rows az_stability_fast and az_stability_lowpower were not part of that run. Their loop-gain benches, run alone with `signoff sim` at tt, ss_cold and ff_hot for vref 0.3, 0.9 and 1.4 V on the extracted core at c3a6459, give a least phase margin of 84.7 degrees in fast mode and 95.7 degrees in low power, both at ss_cold and both in stage 1's differential loop.
 
 The offset row is met on the schematic at every corner (1.21, 1.79 and 2.37 mV at tt, ss_cold and ff_hot, `signoff sim signoff/skiaz.toml offset` at commit b6c1597 before the core was drawn, and 1.71 mV at ss_cold with the present bias, the same command with `--schematic` on this design), and the extracted core misses it at ss_cold. With the shorter switch channel of 2ef2374 the ss_cold figure is 3.99 mV (mean -0.90 mV, sigma 1.03 mV), against 5.31 mV with the layout of 59c3467, both from `signoff sim signoff/skiaz.toml offset --corner ss_cold` on the extracted core with the same decks and seed. The same layout reads 1.60 mV at tt and 3.17 mV at ff_hot, where the layout of 59c3467 reads 2.16 mV at ff_hot (the same command at that corner), so the change moves the miss from one corner to two while lowering the worst figure. Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the extracted wiring on the stage outputs lowers (doc/attempts/offset.md). The ripple stretch row makes one wrong decision at ss_cold, vref 0.9 V: the +5 mV decision after a 0.3 V level, which the fast bench decides right without ripple. The noise figure is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
 
@@ -186,10 +186,10 @@ The core measures 98.2 × 94.1 µm (9248 µm² by signoff's count) inside a p-ta
 | Region | Contents |
 |---|---|
 | switch row | the four bootstrapped switches, the signal half's at the left and the reference half's mirrored at the right, nfets below a channel of tracks that alternate between m3 and m2 at a 0.42 µm pitch and pfets above it; one deep n-well under the pfet row holds the isolated p-wells of each main switch (tied to its boot capacitor's bottom plate) and of each gate pull-down cascode, and each switch's boot pfets sit in an n-well of their own tied to the top plate |
-| Cc1 | 2 × 8 units of 5 × 5 µm cap_mim_m3_1, rows s r r s s r and r s s r r s between dummy columns, with the bias on a short row beside it |
-| stage 1 | slices s r r s0, short s, equalizer, short r, slices r0 s s r, with a band of m3 tracks between the nfet and pfet rows |
+| Cc1 | 2 × 8 units of 5 × 5 µm cap_mim_m3_1, rows s r r s s r and r s s r r s between dummy columns, with the bias on a short row beside it; each half's bottom plates reach the channel through an m3 bus over the vdd rail, which runs on the lower of two levels over its own half and on the upper over the other half, and the two buses cross on m4 at the centre line |
+| stage 1 | slices s r r s0, short s, equalizer, short r, slices r0 s s r, with a band of m3 tracks between the nfet and pfet rows; each short's nfet has 4 fingers of 5/0.15 µm and its nfet dummy 2 |
 | Cc2 | 1 × 10 units, s r r s s r r s between two dummies |
-| stage 2 | the same row as stage 1 |
+| stage 2 | the same row as stage 1, except that each short's nfet has 6 fingers of 5/0.15 µm (30 µm) and its nfet dummy 3, which makes the row 2.6 µm wider (90.1 against 87.5 µm); both rows are centred on the centre line |
 
 Counted from the centre, the signal half's slices sit at −4, −1, 2 and 3 and the reference half's at −3, −2, 1 and 4, so both halves share one centroid and the two always-on slices sit beside the centre. Every switch and short has its half-size dummies beside it, and the dummy capacitors have their plates tied to vss. Ports are labelled on metal in the top cell.
 
@@ -201,19 +201,21 @@ The extracted wiring is far above the schematic's former estimates (61 fF on f, 
 
 `make wiring` runs scripts/wiring.py on the newest extracted core under build/signoff (the netlists/skiaz_core.spice of any `signoff run` or `signoff sim` that extracted it), and `python3 scripts/wiring.py NETLIST` on a given one. It sums Magic's wiring capacitors and prints each figure beside its budget, marking those over it. A missing netlist or net, or a capacitor line it cannot read, stops it with an error. signoff does not judge these figures.
 
-| Figure | Budget (fF) | 59c3467 | 2ef2374 |
-|---|---|---|---|
-| in switch, inner nodes, signal / reference half | 30 | 67.9 / 67.2 | 58.5 / 58.5 |
-| into fs / fr from in, inb, ref, refb, az1, az1b and the switches' inner nodes | 2 | 10.8 / 10.1 | 9.9 / 9.3 |
-| worst difference of one net's coupling into fs and fr | 0.1 | 0.48 (ref) | 0.38 (in) |
-| y1s / y1r, without the coupling to its own a2 | 50 | 103.5 / 104.1 | 103.5 / 104.1 |
-| y2s / y2r | 50 | 92.0 / 93.6 | 92.0 / 93.6 |
-| a1s / a1r, without the coupling to its own f | 20 | 56.2 / 58.5 | 56.2 / 58.5 |
-| a2s / a2r, without the coupling to its own y1 | 20 | 48.8 / 49.1 | 48.8 / 49.1 |
-| y1 to a1, y2 to a2, worst of both halves | 2 | 9.6, 9.5 | 9.6, 9.5 |
-| y1s to y1r, y2s to y2r | 2 | 11.6, 9.4 | 11.6, 9.4 |
+| Figure | Budget (fF) | 59c3467 | 2ef2374 | c3a6459 |
+|---|---|---|---|---|
+| in switch, inner nodes, signal / reference half | 30 | 67.9 / 67.2 | 58.5 / 58.5 | 58.5 / 58.5 |
+| into fs / fr from in, inb, ref, refb, az1, az1b and the switches' inner nodes | 2 | 10.8 / 10.1 | 9.9 / 9.3 | 9.6 / 9.6 |
+| worst difference of one net's coupling into fs and fr | 0.1 | 0.48 (ref) | 0.38 (in) | 0.01 (in) |
+| y1s / y1r, without the coupling to its own a2 | 50 | 103.5 / 104.1 | 103.5 / 104.1 | 103.5 / 104.1 |
+| y2s / y2r | 50 | 92.0 / 93.6 | 92.0 / 93.6 | 94.3 / 96.0 |
+| a1s / a1r, without the coupling to its own f | 20 | 56.2 / 58.5 | 56.2 / 58.5 | 56.2 / 58.5 |
+| a2s / a2r, without the coupling to its own y1 | 20 | 48.8 / 49.1 | 48.8 / 49.1 | 51.6 / 51.8 |
+| y1 to a1, y2 to a2, worst of both halves | 2 | 9.6, 9.5 | 9.6, 9.5 | 9.6, 11.0 |
+| y1s to y1r, y2s to y2r | 2 | 11.6, 9.4 | 11.6, 9.4 | 11.6, 9.5 |
 
-Both columns are from `signoff run signoff/core.toml --only drc,lvs,pex` on the extracted layout at the named commit. At 2ef2374 the switch channel runs on alternating m3 and m2 tracks 0.42 µm apart, which brought the pfet row 4.2 µm closer to the nfet row, and ref and refb are labelled where their tracks start. Doubling that pitch in a trial added 11.5 fF to each in switch, about 1.5 fF for each µm of channel height, so only about 13 fF of the 58.5 fF scales with the channel's present height of about 8.5 µm, and the rest lies in the tracks' length and in the devices' own bars, gate heads and capacitor plates. Every figure is still over its budget. The in switch's boost logic (late, boot, bootb, boot2, track and trackb) carries 38.8 fF, since each of its gates has its nfet below the channel and its pfet above it, so the next step for the 30 fF budget is a boot circuit whose logic sits in one row with its own short wiring.
+Every column is from `signoff run signoff/core.toml --only drc,lvs,pex` on the extracted layout at the named commit. At 2ef2374 the switch channel runs on alternating m3 and m2 tracks 0.42 µm apart, which brought the pfet row 4.2 µm closer to the nfet row, and ref and refb are labelled where their tracks start. Doubling that pitch in a trial added 11.5 fF to each in switch, about 1.5 fF for each µm of channel height, so only about 13 fF of the 58.5 fF scales with the channel's present height of about 8.5 µm, and the rest lies in the tracks' length and in the devices' own bars, gate heads and capacitor plates. The in switch's boost logic (late, boot, bootb, boot2, track and trackb) carries 38.8 fF, since each of its gates has its nfet below the channel and its pfet above it, so the next step for the 30 fF budget is a boot circuit whose logic sits in one row with its own short wiring.
+
+At c3a6459 stage 2's shorts have six fingers, which adds 2 to 3 fF to y2 and a2 and 1.5 fF between them, and the Cc1 buses cross at the centre line. With the six fingers alone (4f701c1) in still coupled 0.96 fF into fs and 0.58 fF into fr, as at 2ef2374. The switch row is a mirror image apart from the port stubs at its ends, and the difference came from the buses: the signal half's ran 0.7 µm closer to the switch row than the reference half's and over a longer span, and Magic's side halo in this kit is 8 µm. Swapping the two bus levels in a trial (the same run on a copy of the layout) swapped the two figures. With the crossing, in couples 0.77 fF into fs and 0.78 fF into fr, and the plate imbalance is the only figure within its budget.
 
 ## CPU time
 
@@ -241,6 +243,6 @@ Every figure not met is listed in signoff/pending, which CI prints. Every part o
 
 The offset row is missed at ss_cold and ff_hot on the extracted core, with 3.99 and 3.17 mV at 2ef2374, where the layout before it missed it at ss_cold only (5.31 mV, and 2.16 mV at ff_hot). At ss_cold the latch is strobed about 0.3 ns after `in` falls, while the in switch's main gate falls and its plate is reset 0.2 to 0.4 ns later, during the latch's regeneration. On the schematic the main gate is down 0.09 ns before the strobe, so the wiring of the extracted boost logic moves the switch's opening past it, and the extracted boost is 21 % under the schematic's ("Residual offset at ss_cold on the extracted core", section "The in switch's opening sequence"). Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the 90 to 114 fF of wiring on each extracted stage output lowers (doc/attempts/offset.md). Closing it needs stage outputs with far less wiring or a latch input that is auto-zeroed too, which changes the plan. The fast settle row is missed at ss_cold, where the first window follows the vref pin's recovery from the deck's far start through the bench's 1 kOhm. In low-power mode at ss_cold a near level that arrives 20 ns before the edge after a full-range level is still misread, because one slice's gm cannot recover in time, so the low-power setup time at that corner is longer than 20 ns.
 
-The fast ringing row is missed at ss_cold (8.2 % at every threshold) on the drawn core by stage 2's common-mode step. Stage 2's gm·R was close to 1 there, so the output's own answer nearly cancelled and a small slow remainder carried y2s past its end value. Stage 2's short is now 30/0.15 µm in the schematics, and copies of the extracted core with two fingers added to each stage 2 short read 0 in both loop-step benches at every corner and threshold (Ringing of the auto-zero loops). Until layout/core.py draws those fingers and one more dummy finger each, LVS of the core fails and the loop-gain bench refuses the drawn core.
+Stage 2's short is 30/0.15 µm in the schematics and, since c3a6459, in the layout. With the 20 µm shorts still drawn, the fast ringing row read 8.2 % at ss_cold on the extracted core, because stage 2's gm·R was close to 1 there and a small slow remainder carried y2s past its end value after a common-mode step. The drawn 30 µm shorts read 0 at every corner and threshold (Ringing of the auto-zero loops).
 
 The model_offset row is met with no margin at ss_cold, vref 1.4 V, where the model's 0.125 mV and the transistors' -0.375 mV differ by exactly the 0.5 mV limit. The model gives both halves the signal half's measured steps, so it cannot follow the 0.25 to 0.75 mV by which the transistors' offset without mismatch moves with vref, which comes from differences between the two drawn halves.

@@ -116,4 +116,8 @@ The shorter switch channel lowered the offset at ss_cold from 5.31 to 3.99 mV on
 
 ## Output of stage 2 balanced between its short and its inverter
 
-The loop-step bench in fast mode read 8.14 to 8.17 % at ss_cold on the extracted core, from stage 2's common-mode step, while the loop-gain bench gave that loop 99 degrees of margin (`signoff sim signoff/skiaz.toml loopstep_fast --corner ss_cold --at vref=0.3,0.9,1.4`). With the 20/0.15 µm short, gm·R of stage 2 was close to 1 there, so the short's push on y2 and the inverter's pull nearly cancelled in the slow part of the answer, x1 was only the push during the kick, and the slow remainder from stage 1's recovery through Cc2 carried y2s past its end value. The schematic read 0 because its multi-finger devices differ slightly from the extracted fingers (among other things, a corner threshold shift scaled by their total width, 2 mV off the fingers' at ss_cold), which tips that balance. Stage 2's short is now 30/0.15 µm with 15/0.15 µm of dummies, and copies of the extracted core with that change read 0 in both loop-step benches at tt, ss_cold and ff_hot (Ringing of the auto-zero loops). The layout must add two 5 µm fingers to each of stage 2's two shorts and one to each of their nfet dummies.
+The loop-step bench in fast mode read 8.14 to 8.17 % at ss_cold on the extracted core, from stage 2's common-mode step, while the loop-gain bench gave that loop 99 degrees of margin (`signoff sim signoff/skiaz.toml loopstep_fast --corner ss_cold --at vref=0.3,0.9,1.4`). With the 20/0.15 µm short, gm·R of stage 2 was close to 1 there, so the short's push on y2 and the inverter's pull nearly cancelled in the slow part of the answer, x1 was only the push during the kick, and the slow remainder from stage 1's recovery through Cc2 carried y2s past its end value. The schematic read 0 because its multi-finger devices differ slightly from the extracted fingers (among other things, a corner threshold shift scaled by their total width, 2 mV off the fingers' at ss_cold), which tips that balance. Stage 2's short is now 30/0.15 µm with 15/0.15 µm of dummies, and copies of the extracted core with that change read 0 in both loop-step benches at tt, ss_cold and ff_hot (Ringing of the auto-zero loops). The layout draws those fingers since c3a6459, and loopstep_fast on that extracted core reads 0 at tt, ss_cold and ff_hot for every threshold.
+
+## Far plates unequally coupled to in through the Cc1 buses
+
+On the extracted core at 4f701c1 the in phase coupled 0.96 fF into fs and 0.58 fF into fr, against 0.1 fF allowed between the two plates (`make wiring` after `signoff run signoff/core.toml --only drc,lvs,pex`). The switch row is drawn as a mirror image apart from the port stubs at its ends and the via stacks of a few joined stubs, and neither mirrored via stacks nor a shorter in track at the port end changed the figures in trials. The cause was above the row: Cc1's bottom plates reach the channel through one m3 bus per half over the vdd rail, and the signal half's bus ran on the lower level and over a longer span than the reference half's, within the 8 µm side halo of the kit's extraction. With the levels swapped in a trial the figures swapped too. Each bus now runs on the lower level over its own half and on the upper level over the other, the two crossing on m4 at the centre line, and the same run gives 0.77 and 0.78 fF (c3a6459).

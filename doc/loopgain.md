@@ -88,7 +88,7 @@ Stage 2's margins moved by under 0.2 degrees in every variant. At tt in fast mod
 
 ### Stage 2's 30 µm short
 
-The figures above were taken with 20/0.15 µm shorts in both stages. Stage 2's short is now 30/0.15 µm, and the bench refuses the drawn core, whose stage 2 shorts no longer match the schematics, until the layout is redrawn. A copy of the ss_cold run folder in fast mode, with two 5 µm fingers added to each of stage 2's extracted shorts and one to each of their nfet dummies, was rerun by hand through `python3 -m measure.loopgain fast` under the configuration's start-up file. The unmodified copy, checked against the earlier cells, reproduced the table above.
+The figures above were taken with 20/0.15 µm shorts in both stages. Stage 2's short is now 30/0.15 µm, and the layout draws it since c3a6459. Before that, a copy of the ss_cold run folder in fast mode, with two 5 µm fingers added to each of stage 2's extracted shorts and one to each of their nfet dummies, was rerun by hand through `python3 -m measure.loopgain fast` under the configuration's start-up file. The unmodified copy, checked against the earlier cells, reproduced the table above.
 
 | Loop, ss_cold, fast mode, extracted core | 20 µm shorts | stage 2 at 30 µm |
 |---|---|---|
@@ -97,9 +97,10 @@ The figures above were taken with 20/0.15 µm shorts in both stages. Stage 2's s
 | stage 2 differential | 88.0 (277) | 90.8 (270) |
 | stage 2 common mode | 99.0 (261) | 100.9 (260) |
 
+On the drawn core at c3a6459, `signoff sim signoff/skiaz.toml loopgain_fast` and `loopgain_lowpower` with `--corner tt,ss_cold,ff_hot --at vref=0.3,0.9,1.4` (one corner a command) give the right-hand column at ss_cold in fast mode to 0.1 degree, with crossovers of 169, 164, 273 and 263 MHz. The least margin is stage 1's differential loop at every corner: 93.1, 84.7 and 94.7 degrees in fast mode and 97.0, 95.7 and 98.3 degrees in low power at tt, ss_cold and ff_hot. Every vref gave the same figures.
+
 ## Not run
 
 - Mismatch samples.
 - The reference switches with their boosted gate, which no operating point can hold.
 - The core as schematic through this bench, since the finder reads the flat extracted netlist.
-- Stage 2's 30 µm short at tt, ff_hot and in low power.

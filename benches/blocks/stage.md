@@ -157,7 +157,7 @@ The split devices were given drain and source areas of 0.29 µm times their widt
 
 The crossing is not a complex pole pair. In the slow part of the loop's answer the short carries the inverter's current, so y2 sits near (1 − gm·R)·a2, and at ss_cold in fast mode stage 2's gm·R was close to 1 in common mode (y2s/a2s ran from −0.05 to +0.05 over the decay). The output's own answer nearly cancelled, x1 was only the short's push during the kick, and the slow remainder from stage 1's common-mode recovery through Cc2 carried y2s past its end value. The multi-finger description moves that balance. Among other things, SKY130 scales its corner shift of the threshold by a width term that reads the instance's W, the total width under nf. At ss_cold a 20/0.15 µm nfet with nf = 4 has a threshold 2.0 mV under each of its 5 µm fingers, while the model bin follows W/nf in both.
 
-Stage 2's short is therefore 30/0.15 µm (six fingers) with 15/0.15 µm of nfet dummies, skiaz_stage's own 20 µm plus two fingers and a dummy finger in skiaz_half. Stage 1 keeps 20 µm, since its wider short cost offset and strobe signal. In copies of the run folders above with two fingers added to each of stage 2's shorts and one to each of their nfet dummies, loopstep_fast and loopstep_lowpower read 0 at every step, corner and threshold, with x1 of the worst step 0.32 mV at ss_cold in fast mode. The fast bench at ss_cold still decides every pair right. The schematic with the new cells reads 0 at ss_cold and tt, and 0 with its devices split into single fingers. The drawn core keeps the 20 µm shorts until the layout is redrawn, so `signoff sim` still reads 8.14 to 8.17 % at ss_cold. Every trial, the waveforms and the costs are in Ringing of the auto-zero loops.
+Stage 2's short is therefore 30/0.15 µm (six fingers) with 15/0.15 µm of nfet dummies, skiaz_stage's own 20 µm plus two fingers and a dummy finger in skiaz_half. Stage 1 keeps 20 µm, since its wider short cost offset and strobe signal. In copies of the run folders above with two fingers added to each of stage 2's shorts and one to each of their nfet dummies, loopstep_fast and loopstep_lowpower read 0 at every step, corner and threshold, with x1 of the worst step 0.32 mV at ss_cold in fast mode. The fast bench at ss_cold still decides every pair right. The schematic with the new cells reads 0 at ss_cold and tt, and 0 with its devices split into single fingers. The drawn core has the 30 µm shorts since c3a6459, and `signoff sim signoff/skiaz.toml loopstep_fast` reads 0 there at tt, ss_cold and ff_hot for vref 0.3, 0.9 and 1.4 V, with x1 of the worst step 0.33 mV at ss_cold. loopstep_lowpower was not rerun on it. Every trial, the waveforms and the costs are in Ringing of the auto-zero loops.
 
 ### Not run
 
