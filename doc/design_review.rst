@@ -611,9 +611,12 @@ TA1 to TA5 from the second.
      - serious
      - Ringing is judged by the loop-step benches: the whole circuit held
        in auto-zero, 2 fF charge steps at each stage input, the stage
-       output judged.
+       output judged. They found stage 2's common-mode loop crossing its
+       end value by 8.2 % at ss_cold with gm·R near 1, and stage 2's short
+       went from 20 to 30 um (six fingers), which reads 0 at every corner.
      - az_ringing_fast and az_ringing_lowpower on loopstep_fast and
-       loopstep_lowpower; tests/test_loopstep.py.
+       loopstep_lowpower; tests/test_loopstep.py; the attempts in
+       "Ringing of the auto-zero loops".
    * - EC4
      - The settle figure's worst window was the first one, which starts
        from the deck's initial state; and at ff, 85 °C, 1.62 V in low power
@@ -630,8 +633,9 @@ TA1 to TA5 from the second.
      - serious
      - loopgain_fast and loopgain_lowpower break each short of the
        extracted core and run the double-injection ac analysis.
-     - az_stability_fast and az_stability_lowpower (at least 70 deg);
-       tests/test_loopgain.py.
+     - az_stability_fast and az_stability_lowpower (at least 70 deg;
+       84.7 deg in fast mode and 95.7 deg in low power at ss_cold on the
+       extracted core); tests/test_loopgain.py.
    * - EC6
      - The switch stress bench read 2.12 V at ss, -40 °C, 1.98 V and 2.08 V
        at ff_hot.
