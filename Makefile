@@ -25,7 +25,7 @@ $(VENV)/bin/activate: requirements.txt
 
 decks: $(VENV)/bin/activate
 	$(PYTHON) benches/make_decks.py
-	git diff --exit-code -- benches/*.sp benches/blocks/inp_timing.sp
+	git diff --exit-code -- benches/*.sp benches/blocks/inp_timing.sp benches/blocks/inp_timing_lowpower.sp
 
 # the main job shows the figures even when a row is missed; the plot fails on a missing or broken record
 fast: decks layout
@@ -56,8 +56,10 @@ model: $(VENV)/bin/activate layout
 
 # datasheet records outside CI; a sweep prints its misses on purpose, so its status is only reported
 timing: decks layout
-	$(SIGNOFF) sim benches/blocks/timing.toml inp_timing --corner tt,ss_cold,ff_hot || \
-	    echo "signoff sim exited $$?: the sweep's failing points are listed above"
+	for bench in inp_timing inp_timing_lowpower; do \
+	    $(SIGNOFF) sim benches/blocks/timing.toml $$bench --corner tt,ss_cold,ff_hot -j 2 || \
+	    echo "signoff sim exited $$?: the sweep's failing points of $$bench are listed above"; \
+	done
 
 speed: decks layout ctrl
 	$(SIGNOFF) sim $(CONFIG) speed_change --corner tt,ss_cold,ff_hot --at vref=0.3,0.9,1.4

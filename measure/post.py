@@ -21,6 +21,7 @@ VECTORS = {
     "startup": ("clk", "out", "vdd"),
     "speed_change": ("clk", "out", "speed", "valid", "result"),
     "inp_timing": ("clk", "out"),
+    "inp_timing_lowpower": ("clk", "out"),
 }
 IDD_SCALE = {"fast": ("idd_ma", 1e3), "lowpower": ("idd_ua", 1e6)}
 
@@ -62,7 +63,7 @@ def measure(bench, run_dir, vdd, vref):
         return speed_change.speed_change_figures(time, record, edges, vref, vdd)
 
     figures = {"errors": decisions.count_errors(time, out, edges, bench, vref, vdd)}
-    if bench in ("ripple", "late_fast", "late_lowpower", "inp_timing"):
+    if bench in ("ripple", "late_fast", "late_lowpower", "inp_timing", "inp_timing_lowpower"):
         return figures
     if bench == "fast":
         figures["delay_ns"] = decisions.worst_delay(time, out, edges, bench, vref, vdd)

@@ -87,9 +87,14 @@ BENCHES = {
         "period_ns": 20.0, "stop_ns": 285.0, "levels": STARTUP_LEVELS,
         "judged": list(range(5, 15)), "supply_ramp_ns": SUPPLY_RAMP_NS,
     },
-    # the levels of fast, each arriving arrive_ns before the edge that judges it (a deck parameter)
+    # the levels of fast and lowpower, each arriving arrive_ns before the edge that judges it
+    # (a deck parameter)
     "inp_timing": {
         "period_ns": 20.0, "stop_ns": 245.0, "levels": DECISION_LEVELS,
+        "judged": list(range(3, 13)),
+    },
+    "inp_timing_lowpower": {
+        "period_ns": 200.0, "stop_ns": 2405.0, "levels": DECISION_LEVELS,
         "judged": list(range(3, 13)),
     },
     # period_ns is the shortest period; edges_ns gives every edge

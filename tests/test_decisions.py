@@ -18,6 +18,7 @@ def test_stimulus_matches_decks():
     assert stimulus.far_lo(0.3) == 1.4 and stimulus.far_hi(1.4) == 0.3
     assert len(stimulus.nominal_edges("fast")) == 13
     assert len(stimulus.nominal_edges("lowpower")) == 13
+    assert len(stimulus.nominal_edges("inp_timing_lowpower")) == 13
     assert len(stimulus.nominal_edges("offset")) == 40
     assert len(stimulus.nominal_edges("model_stair")) == 24
     assert len(stimulus.nominal_edges("startup")) == 15

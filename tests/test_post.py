@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from cases import synthetic
+from measure import stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -66,6 +67,32 @@ def test_lowpower(tmp_path):
 def test_ripple(tmp_path):
     status, figures, _ = post("ripple", write(tmp_path, "ripple", synthetic.record("ripple", loops=False)))
     assert (status, figures) == (0, {"errors": 0})
+
+
+def test_inp_timing_lowpower(tmp_path):
+    bench = "inp_timing_lowpower"
+    expected = [None] + [stimulus.expected(level, 0.9) for level in stimulus.DECISION_LEVELS]
+    expected[2] = 1 - expected[2]
+    expected[7] = 1 - expected[7]
+    waves = synthetic.record(bench, decisions=expected, loops=False)
+    status, figures, _ = post(bench, write(tmp_path, bench, waves))
+    assert (status, figures) == (0, {"errors": 1})
+
+    waves = synthetic.record(bench, flip=True, loops=False)
+    status, figures, _ = post(bench, write(tmp_path, bench, waves))
+    assert (status, figures) == (0, {"errors": 10})
+
+
+def test_inp_timing_lowpower_refusals(tmp_path):
+    bench = "inp_timing_lowpower"
+    write(tmp_path, bench, cut(synthetic.record(bench, loops=False), 2400.0))
+    assert "before 2405" in refused(tmp_path, bench)
+
+    write(tmp_path, bench, synthetic.record(bench, clock_edges=synthetic.edges(bench)[:-1], loops=False))
+    assert "clock edges" in refused(tmp_path, bench)
+
+    (tmp_path / ("%s.raw" % bench)).write_bytes(b"Title: garbled\n")
+    assert refused(tmp_path, bench)
 
 
 def test_offset(tmp_path):
