@@ -49,7 +49,7 @@ All analog circuits are hand-written SPICE on the SKY130 PDK (nfet_01v8, pfet_01
 | out | output | logic | 1 when inp was above vref at the last rising edge of clk |
 | q | output | logic | out registered on rclk (falling edge of clk plus about 0.2 ns) |
 
-In fast mode inp must reach its level, through the bench's 1 kOhm and 0.5 pF, 6.25 ns before the rising edge of clk at the pin and hold it for 0.55 ns after it, the worst over the corners of the inp_timing sweep (benches/blocks/timing.md, extracted core). The late_fast bench keeps its near level 8 ns before the edge. In low-power mode the late_lowpower bench gives the near level 20 ns, which is not enough at ss_cold after a full-range level (see Open items), and no sweep was run.
+In fast mode inp must reach its level, through the bench's 1 kOhm and 0.5 pF, 6.25 ns before the rising edge of clk at the pin and hold it for 0.55 ns after it, the worst over the corners of the inp_timing sweep (Input setup and hold, extracted core). The late_fast bench keeps its near level 8 ns before the edge. In low-power mode inp must reach its level 45.25 ns before the rising edge at ss_cold (20.2 ns at tt and 12.16 ns at ff_hot, inp_timing_lowpower sweep, extracted core) and hold it for 0.04 ns after it at ff_hot, while at tt and ss_cold it may leave 0.20 and 0.75 ns before the edge. The late_lowpower bench gives the near level only 20 ns, which is not enough at ss_cold after a full-range level (see Open items).
 
 ## Control logic
 
@@ -144,7 +144,7 @@ Records that are too long for CI are make targets, and their results are recorde
 | make logic | the Icarus bench and reset test | run in CI as the logic bench |
 | make ctrl | skiaz_ctrl through the stock flow, and its routed netlist as SPICE | run in CI before signoff |
 | make model | the model bench at every corner, then the transition curves and aliasing sweeps | doc/model_results.md, doc/datasheet.md |
-| make timing | the inp setup and hold sweep at every corner | benches/blocks/timing.md |
+| make timing | the inp setup and hold sweeps in fast and low-power mode at every corner | benches/blocks/timing.md |
 | make speed | the speed-change bench at every corner and threshold | doc/datasheet.md |
 | make phases | the clock generator at tt and the timing diagram doc/phases_tt.png | doc/datasheet.md |
 
@@ -218,6 +218,6 @@ The logic and flow benches run no ngspice. The flow takes about 55 s and 66 CPU 
 
 Every figure not met is listed in signoff/pending, which CI prints. Every part of the specification is built. doc/design_review.rst holds the design reviews and the test or run for each finding, doc/failures.md the design failures met so far with their causes and fixes, doc/attempts/ the recorded attempts at rows still missed, and doc/crossings.md the runs at the crossings of the supply, temperature and passive ranges.
 
-The offset row is missed at ss_cold on the extracted core. Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the 90 to 114 fF of wiring on each extracted stage output lowers (doc/attempts/offset.md). Closing it needs stage outputs with far less wiring or a latch input that is auto-zeroed too, which changes the plan. The fast settle row is missed at ss_cold, where the first window follows the vref pin's recovery from the deck's far start through the bench's 1 kOhm. In low-power mode at ss_cold a near level that arrives 20 ns before the edge after a full-range level is still misread, because one slice's gm cannot recover in time, so the low-power setup time at that corner is longer than 20 ns.
+The offset row is missed at ss_cold on the extracted core. Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the 90 to 114 fF of wiring on each extracted stage output lowers (doc/attempts/offset.md). Closing it needs stage outputs with far less wiring or a latch input that is auto-zeroed too, which changes the plan. The fast settle row is missed at ss_cold, where the first window follows the vref pin's recovery from the deck's far start through the bench's 1 kOhm. In low-power mode at ss_cold a near level that arrives 20 ns before the edge after a full-range level is still misread, also with the shorts closing at least 10 ns after `ref`, because one slice's gm cannot recover in time. The low-power setup sweep puts the setup time at that corner at 45.25 ns (Late near level in low-power mode at ss_cold, attempt 4).
 
 The model_offset row is met with no margin at ss_cold, vref 1.4 V, where the model's 0.125 mV and the transistors' -0.375 mV differ by exactly the 0.5 mV limit. The model gives both halves the signal half's measured steps, so it cannot follow the 0.25 to 0.75 mV by which the transistors' offset without mismatch moves with vref, which comes from differences between the two drawn halves.

@@ -85,3 +85,7 @@ In the first skiaz_ctrl a change of speed reloaded the valid mask with CHANGE_MA
 ## Model runs under their own start-up file
 
 The model bench's ngspice runner wrote a .spiceinit holding only num_threads into each run folder, and ngspice reads that file in place of signoff's, which sets ngbehavior=hsa. The model's block benches and its stair therefore ran the kit's models in another compatibility mode than every sign-off bench. The runner now writes no start-up file, refuses a folder that holds one, and refuses to run under signoff when SPICE_USERINIT_DIR is not set. The model bench at tt, vref 0.9 V, on the extracted core then gave an offset_error_mv of 0.25 mV, as before the change (`signoff sim signoff/skiaz.toml model --corner tt --at vref=0.9 -j 2`); the other corners were not rerun.
+
+## Low-power setup at ss_cold longer than the late-step row allows
+
+The late_step_lowpower row gives a 5 mV level 20 ns before the edge after a full-range level. On the extracted core at ss_cold it makes 2 wrong decisions at every vref, and it still did after the shorts were made to close at least 10 ns after `ref` in low power. The low-power setup sweep found the cause: at ss_cold a 5 mV level that follows a full-range level on the other side of vref must arrive 40 to 45 ns before the rising edge at the clock source, since one slice of each stage must bring its output back from the rail (with all four slices on, as a diagnostic on the schematic, the same bench was right at 20 ns). It is not fixed. The row stays pending, and the datasheet gives the low-power setup time per corner.
