@@ -80,7 +80,7 @@ Unless a row says otherwise, the figures come from the extracted core in `.ci/ru
 | Decisions that valid masks after a change of speed | skiaz_ctrl | 1 | 1 | 1 | decisions | |
 | Model offset against the transistors | without mismatch, both read on the offset stair | 0.25 (tt, ff_hot) | 0.25 | 0.50 (ss_cold, vref 1.4 V) | mV | 0.5 |
 
-The setup and hold times come from the sweeps of Input setup and hold (`signoff sim benches/blocks/timing.toml inp_timing` and `inp_timing_lowpower`), which move every level of the decision sequence in time, on the extracted core at vref 0.9 V. The fast-mode figures are within 0.5 ns (setup) and 0.2 ns (hold) of the true figure and come from the clock generator before the shorts closed from the reference switch's boost command, and were not run again. The low-power figures come from the present clock generator, one corner at a time, and are within 5 ns (setup) and 0.5 ns (hold) of the true figure. In low power the setup time is set by a 5 mV level that follows a full-range level on the other side of vref, which one slice of each stage must bring back from the rail. The late_lowpower bench, run again at ss_cold on the present clock generator, gave the same 2 wrong decisions at each vref. The speed-change figures come from the speed_change bench (below). The model row comes from the model bench in the same run, which compares the model's offset without mismatch with the transistors' offset stair without mismatch. Both are read on the same 0.25 mV stair, so the difference moves in steps of 0.25 mV, and at ss_cold with vref 1.4 V it sits on the limit. The noise row is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
+The setup and hold times come from the sweeps of Input setup and hold (`signoff sim benches/blocks/timing.toml inp_timing` and `inp_timing_lowpower`), which move every level of the decision sequence in time, on the extracted core at vref 0.9 V. Both sweeps ran on the present clock generator, one corner at a time. The fast-mode figures are within 0.5 ns (setup) and 0.2 ns (hold) of the true figure, and are the same as before the shorts closed from the reference switch's boost command. The low-power figures are within 5 ns (setup) and 0.5 ns (hold). In low power the setup time is set by a 5 mV level that follows a full-range level on the other side of vref, which one slice of each stage must bring back from the rail. The late_lowpower bench, run again at ss_cold on the present clock generator, gave the same 2 wrong decisions at each vref. The speed-change figures come from the speed_change bench (below). The model row comes from the model bench in the same run, which compares the model's offset without mismatch with the transistors' offset stair without mismatch. Both are read on the same 0.25 mV stair, so the difference moves in steps of 0.25 mV, and at ss_cold with vref 1.4 V it sits on the limit. The noise row is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
 
 Supply current against mode, from the same run:
 

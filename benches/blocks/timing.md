@@ -6,7 +6,7 @@ arrive_ns is counted from the start of the clock source's edge. The 50 % crossin
 
 ## Fast mode
 
-From `signoff sim benches/blocks/timing.toml inp_timing --corner tt,ss_cold,ff_hot -j 2`, extracted core, on the tree of commit 85c1333 with the bench added. That clock generator closed the shorts from a fixed delay after `ref`, and the sweep has not been run again since they close from the reference switch's boost command. Each cell gives the wrong decisions at one value of arrive_ns.
+From `signoff sim benches/blocks/timing.toml inp_timing --corner C -j 2`, one corner at a time, extracted core, on the tree of commit 43c0bcb, whose clock generator closes the shorts from the reference switch's boost command. Every point gave the same count as the first sweep, which ran at commit 85c1333 with the shorts closing a fixed delay after `ref`. Each cell gives the wrong decisions at one value of arrive_ns.
 
 | arrive_ns | 4 | 5 | 5.5 | 6 | 6.5 to 8 | 18.6 to 19.2 | 19.4 | 19.6 |
 |---|---|---|---|---|---|---|---|---|
