@@ -121,3 +121,7 @@ The loop-step bench in fast mode read 8.14 to 8.17 % at ss_cold on the extracted
 ## Far plates unequally coupled to in through the Cc1 buses
 
 On the extracted core at 4f701c1 the in phase coupled 0.96 fF into fs and 0.58 fF into fr, against 0.1 fF allowed between the two plates (`make wiring` after `signoff run signoff/core.toml --only drc,lvs,pex`). The switch row is drawn as a mirror image apart from the port stubs at its ends and the via stacks of a few joined stubs, and neither mirrored via stacks nor a shorter in track at the port end changed the figures in trials. The cause was above the row: Cc1's bottom plates reach the channel through one m3 bus per half over the vdd rail, and the signal half's bus ran on the lower level and over a longer span than the reference half's, within the 8 µm side halo of the kit's extraction. With the levels swapped in a trial the figures swapped too. Each bus now runs on the lower level over its own half and on the upper level over the other, the two crossing on m4 at the centre line, and the same run gives 0.77 and 0.78 fF (c3a6459).
+
+## Low-power setup at ss_cold longer than the late-step row allows
+
+The late_step_lowpower row gives a 5 mV level 20 ns before the edge after a full-range level. On the extracted core at ss_cold it makes 2 wrong decisions at every vref, and it still did after the shorts were made to close at least 10 ns after `ref` in low power. The low-power setup sweep found the cause: at ss_cold a 5 mV level that follows a full-range level on the other side of vref must arrive 40 to 45 ns before the rising edge at the clock source, since one slice of each stage must bring its output back from the rail (with all four slices on, as a diagnostic on the schematic, the same bench was right at 20 ns). It is not fixed. The row stays pending, and the datasheet gives the low-power setup time per corner.
