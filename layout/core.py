@@ -1062,7 +1062,7 @@ def switch_row(layout, name, entries, width, ports, reach=(), deep=True, twins=N
         track, span = assign_tracks(lines, ends, **options)
 
     # m3 keeps 1.34 um from the capacitors
-    cap_top = max([cap.y + cap.block.cell.bbox().top / 1000 for parts, *_ in placed for cap in parts.caps] + [0])
+    cap_top = max([parts.n.cell.bbox().top / 1000 for parts, *_ in placed if parts.caps] + [0])
     first = max(n_top + 0.45, cap_top + 1.6)
     pitch = TWO_LAYER_PITCH if layers == 2 else TRACK_PITCH
     y = {net: first + index * pitch for net, index in track.items()}
@@ -1276,7 +1276,7 @@ def core(layout):
     row = switch_row(layout, "switches", entries, width,
                      ["inp", "vref", "in", "inb"],
                      [(bus_x["s"], "fs"), (bus_x["r"], "fr"), (width - 0.25, "vref_in"),
-                      (width - 1.7, "vref")], twins=twins, layers=2)
+                      (width - 1.7, "vref")], twins=twins)
     p_y, rail_y = row.p_y, row.rail_y
     cc1_y = rail_y + 6.1
     stage1_y = cc1_y + 11.7
@@ -1374,7 +1374,7 @@ def core(layout):
     # ports
     # ref and refb are labelled where their tracks start, since a track stretched to the edge
     # for a label would pass the signal half's switches only
-    ports = [(net, M2 if net in row.on_m2 else M3, max(0.3, row.spans[net][0] + 0.3), row.track_y[net])
+    ports = [(net, M3, max(0.3, row.spans[net][0] + 0.3), row.track_y[net])
              for net in ("inp", "vref", "in", "inb", "ref", "refb")]
     for index, x, y in ((1, shift1, stage1_y), (2, shift2, stage2_y)):
         for net, name in (("az", "az%d"), ("azb", "az%db"), ("eq", "eq%d")):
