@@ -82,7 +82,7 @@ def at(time, values, when):
 
 
 def read_chain(run_dir, vdd, kick):
-    """Gap share, strobe gain, memory, the signal half's injection steps and the input switch."""
+    """Gap share, strobe gain, memory, each half's injection steps and the input switch."""
     placed = decks.chain_times(kick)
     time, data = record(run_dir / "chain.raw", decks.CHAIN_VECTORS, placed["stop"])
     y1d = data["y1s"] - data["y1r"]
@@ -114,13 +114,12 @@ def read_chain(run_dir, vdd, kick):
         raise ModelError("chain: the strobe gain is %.3g, not positive" % gain)
     memory = (after - residue) / (stepped - residue)
 
-    # the signal half's steps as each switch opens, in the plain cycle
+    # each half's steps as its switches open, in the plain cycle
     edge4 = phase_times(time, data, vdd, cycle=4)
-    steps = {
-        "az1_step_v": at(time, data["a1s"], plain["az1_open"] + 0.25) - at(time, data["a1s"], plain["az1_start"] - 0.02),
-        "az2_step_v": at(time, data["a2s"], plain["az2_open"] + 0.25) - at(time, data["a2s"], plain["az2_start"] - 0.02),
-        "in_step_v": at(time, data["fs"], edge4["strobe"]) - at(time, data["inp"], edge4["in_open"]),
-    }
+    steps = {}
+    for prefix, side in (("", "signal"), ("ref_", "reference")):
+        for name, value in half_steps(time, data, plain, edge4, side).items():
+            steps[prefix + name] = value
 
     # input switch resistance from the test current, settled part of each window
     drop = data["fs"] - data["inp"]
@@ -139,6 +138,22 @@ def read_chain(run_dir, vdd, kick):
     return dict(steps, gap_share=gap_share, strobe_gain=gain, memory=memory, y2_cm_v=common,
                 switch_ohm=resistance, in_to_strobe_ns=edge4["strobe"] - edge4["in_open"],
                 gap_ns=plain["az2_open"] - plain["az1_open"])
+
+
+HALF_NODES = {"signal": ("a1s", "a2s", "fs", "inp"), "reference": ("a1r", "a2r", "fr", "vref")}
+
+
+def half_steps(time, data, plain, edge4, side):
+    """One half's steps on its own nodes: a1 and a2 across their shorts' opening, f against its pin."""
+    a1, a2, plate, pin = HALF_NODES[side]
+    missing = [node for node in (a1, a2, plate, pin) if node not in data]
+    if missing:
+        raise ModelError("chain: no vector %s" % ", ".join(missing))
+    return {
+        "az1_step_v": at(time, data[a1], plain["az1_open"] + 0.25) - at(time, data[a1], plain["az1_start"] - 0.02),
+        "az2_step_v": at(time, data[a2], plain["az2_open"] + 0.25) - at(time, data[a2], plain["az2_start"] - 0.02),
+        "in_step_v": at(time, data[plate], edge4["strobe"]) - at(time, data[pin], edge4["in_open"]),
+    }
 
 
 def read_small_signal(output):

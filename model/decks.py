@@ -90,10 +90,10 @@ cout out 0 20f
 
 
 PHASE_VECTORS = ["clk", "in", "az1", "az2", "lclk"]
-CHAIN_VECTORS = PHASE_VECTORS + ["inp", "fs", "fr", "a1s", "a1r", "y1s", "y1r", "a2s", "a2r", "y2s", "y2r"]
+CHAIN_VECTORS = PHASE_VECTORS + ["inp", "vref", "fs", "fr", "a1s", "a1r", "y1s", "y1r", "a2s", "a2r", "y2s", "y2r"]
 NODES = {
     "clk": "v(clk)", "in": "v(in)", "az1": "v(az1)", "az2": "v(az2)", "lclk": "v(lclk)",
-    "inp": "v(inp)", "fs": "v(xcore.fs)", "fr": "v(xcore.fr)",
+    "inp": "v(inp)", "vref": "v(vref)", "fs": "v(xcore.fs)", "fr": "v(xcore.fr)",
     "a1s": "v(xcore.a1s)", "a1r": "v(xcore.a1r)", "y1s": "v(xcore.y1s)", "y1r": "v(xcore.y1r)",
     "a2s": "v(xcore.a2s)", "a2r": "v(xcore.a2r)", "y2s": "v(y2s)", "y2r": "v(y2r)",
 }

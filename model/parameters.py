@@ -37,7 +37,7 @@ def simulate(run_dir, header, netlist, vdd, clock=None):
 
 
 class Model:
-    """The comparator as two matched halves, from the signal half's block parameters."""
+    """The comparator as two halves, each with its own measured steps, and the chain's block parameters."""
 
     def __init__(self, parameters, temp_c):
         chain, small = parameters["chain"], parameters["small"]
@@ -51,8 +51,7 @@ class Model:
             gap_share=chain["gap_share"], strobe_gain=chain["strobe_gain"], sample_weight=weight,
             memory=chain["memory"], latch_offset=parameters["latch_offset"])
         self.signal = offset.Half(chain["in_step_v"], chain["az1_step_v"], chain["az2_step_v"])
-        # the halves are drawn as mirror images, so the reference half takes the signal half's steps
-        self.reference = offset.Half(**vars(self.signal))
+        self.reference = offset.Half(chain["ref_in_step_v"], chain["ref_az1_step_v"], chain["ref_az2_step_v"])
         self.cc1 = blocks.CC1_UNITS * small["unit_f"]
 
     def terms(self):
@@ -96,6 +95,9 @@ class Model:
             "in_step_mv": 1e3 * chain["in_step_v"],
             "az1_step_mv": 1e3 * chain["az1_step_v"],
             "az2_step_mv": 1e3 * chain["az2_step_v"],
+            "ref_in_step_mv": 1e3 * chain["ref_in_step_v"],
+            "ref_az1_step_mv": 1e3 * chain["ref_az1_step_v"],
+            "ref_az2_step_mv": 1e3 * chain["ref_az2_step_v"],
             "latch_offset_mv": 1e3 * self.parameters["latch_offset"],
             "k1": small["k1"], "dm_gain1": small["dm_gain1"], "cm_gain1": small["cm_gain1"],
             "k2": small["k2"], "dm_gain2": small["dm_gain2"], "cm_gain2": small["cm_gain2"],

@@ -225,3 +225,46 @@ def test_echoes_are_read_by_their_prefix():
     output = "loop: trip1_v 0.72\nmodel: trip1_v 0.5\n"
     assert spice.echoed(output, ["trip1_v"], prefix="loop") == {"trip1_v": 0.72}
     assert spice.echoed(output, ["trip1_v"]) == {"trip1_v": 0.5}
+
+
+def half_record(steps):
+    """Nodes that step by the given volts at the times half_steps reads."""
+    time = np.linspace(0.0, 20.0, 2001)
+    plain = {"az1_start": 5.0, "az1_open": 12.0, "az2_start": 5.1, "az2_open": 13.0}
+    edge4 = {"in_open": 15.0, "strobe": 15.3}
+    data = {}
+    for side, (a1, a2, plate, pin) in blocks.HALF_NODES.items():
+        az1, az2, step_in = steps[side]
+        data[a1] = 0.7 + az1 * (time > plain["az1_open"])
+        data[a2] = 0.7 + az2 * (time > plain["az2_open"])
+        data[pin] = np.full_like(time, 0.9)
+        data[plate] = 0.9 + step_in * (time > edge4["in_open"] + 0.1)
+    return time, data, plain, edge4
+
+
+@pytest.mark.parametrize("signal, reference", [((-1e-3, -8e-3, 4e-3), (-1.5e-3, -8.5e-3, 3e-3)),
+                                               ((-1.5e-3, -8.5e-3, 3e-3), (-1e-3, -8e-3, 4e-3))])
+def test_each_half_keeps_its_own_steps(signal, reference):
+    time, data, plain, edge4 = half_record({"signal": signal, "reference": reference})
+    for side, expected in (("signal", signal), ("reference", reference)):
+        found = blocks.half_steps(time, data, plain, edge4, side)
+        assert found["az1_step_v"] == pytest.approx(expected[0], abs=1e-9)
+        assert found["az2_step_v"] == pytest.approx(expected[1], abs=1e-9)
+        assert found["in_step_v"] == pytest.approx(expected[2], abs=1e-9)
+
+
+def test_unequal_halves_move_the_offset_by_their_difference():
+    small = offset.Half(0.0, 0.0, -8e-3)
+    large = offset.Half(0.0, 0.0, -9e-3)
+    both = offset.terms(large, small, chain())["az2_short"]
+    alone = offset.half_terms(large, chain())["az2_short"] - offset.half_terms(small, chain())["az2_short"]
+    assert both == pytest.approx(alone)
+    assert both != 0
+    assert offset.terms(small, large, chain())["az2_short"] == pytest.approx(-both)
+
+
+def test_half_without_its_pin_is_refused():
+    time, data, plain, edge4 = half_record({"signal": (0, 0, 0), "reference": (0, 0, 0)})
+    del data["vref"]
+    with pytest.raises(ModelError, match="vref"):
+        blocks.half_steps(time, data, plain, edge4, "reference")
