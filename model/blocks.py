@@ -145,14 +145,14 @@ HALF_NODES = {"signal": ("a1s", "a2s", "fs", "inp"), "reference": ("a1r", "a2r",
 
 def half_steps(time, data, plain, edge4, side):
     """One half's steps on its own nodes: a1 and a2 across their shorts' opening, f against its pin."""
-    a1, a2, plate, pin = HALF_NODES[side]
-    missing = [node for node in (a1, a2, plate, pin) if node not in data]
-    if missing:
-        raise ModelError("chain: no vector %s" % ", ".join(missing))
+    try:
+        a1, a2, plate, pin = (data[node] for node in HALF_NODES[side])
+    except (KeyError, MeasureError) as error:
+        raise ModelError("chain: %s" % error) from None
     return {
-        "az1_step_v": at(time, data[a1], plain["az1_open"] + 0.25) - at(time, data[a1], plain["az1_start"] - 0.02),
-        "az2_step_v": at(time, data[a2], plain["az2_open"] + 0.25) - at(time, data[a2], plain["az2_start"] - 0.02),
-        "in_step_v": at(time, data[plate], edge4["strobe"]) - at(time, data[pin], edge4["in_open"]),
+        "az1_step_v": at(time, a1, plain["az1_open"] + 0.25) - at(time, a1, plain["az1_start"] - 0.02),
+        "az2_step_v": at(time, a2, plain["az2_open"] + 0.25) - at(time, a2, plain["az2_start"] - 0.02),
+        "in_step_v": at(time, plate, edge4["strobe"]) - at(time, pin, edge4["in_open"]),
     }
 
 

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from cases import synthetic
+from measure.raw import Record
 from model import ModelError, aliasing, blocks, decks, noise, offset, spice
 
 VDD = 1.8
@@ -268,3 +269,6 @@ def test_half_without_its_pin_is_refused():
     del data["vref"]
     with pytest.raises(ModelError, match="vref"):
         blocks.half_steps(time, data, plain, edge4, "reference")
+    with pytest.raises(ModelError, match="vref"):
+        blocks.half_steps(time, Record("chain.raw", data), plain, edge4, "reference")
+    assert blocks.half_steps(time, Record("chain.raw", data), plain, edge4, "signal")["in_step_v"] == 0
