@@ -181,11 +181,11 @@ layout/core.py draws skiaz_core with klayout.db. `make layout` writes build/gds/
 
 ![skiaz_core layout](doc/core_layout.png)
 
-The core measures 98.2 × 94.1 µm (9248 µm² by signoff's count) inside a p-tap guard ring on vss. The signal and reference halves are mirrored about a vertical centre line, and the signal runs from the bottom up.
+The core measures 98.2 × 98.0 µm (9623 µm² by signoff's count) inside a p-tap guard ring on vss. The signal and reference halves are mirrored about a vertical centre line, and the signal runs from the bottom up.
 
 | Region | Contents |
 |---|---|
-| switch row | the four bootstrapped switches, the signal half's at the left and the reference half's mirrored at the right, nfets below a channel of tracks that alternate between m3 and m2 at a 0.42 µm pitch and pfets above it; one deep n-well under the pfet row holds the isolated p-wells of each main switch (tied to its boot capacitor's bottom plate) and of each gate pull-down cascode, and each switch's boot pfets sit in an n-well of their own tied to the top plate |
+| switch row | the four bootstrapped switches, the signal half's at the left and the reference half's mirrored at the right, nfets below a channel of m3 tracks at a 0.7 µm pitch and pfets above it; one deep n-well under the pfet row holds the isolated p-wells of each main switch (tied to its boot capacitor's bottom plate) and of each gate pull-down cascode, and each switch's boot pfets sit in an n-well of their own tied to the top plate |
 | Cc1 | 2 × 8 units of 5 × 5 µm cap_mim_m3_1, rows s r r s s r and r s s r r s between dummy columns, with the bias on a short row beside it; each half's bottom plates reach the channel through an m3 bus over the vdd rail, which runs on the lower of two levels over its own half and on the upper over the other half, and the two buses cross on m4 at the centre line |
 | stage 1 | slices s r r s0, short s, equalizer, short r, slices r0 s s r, with a band of m3 tracks between the nfet and pfet rows; each short's nfet has 4 fingers of 5/0.15 µm and its nfet dummy 2 |
 | Cc2 | 1 × 10 units, s r r s s r r s between two dummies |
@@ -201,11 +201,11 @@ The extracted wiring is far above the schematic's former estimates (61 fF on f, 
 
 `make wiring` runs scripts/wiring.py on the newest extracted core under build/signoff (the netlists/skiaz_core.spice of any `signoff run` or `signoff sim` that extracted it), and `python3 scripts/wiring.py NETLIST` on a given one. It sums Magic's wiring capacitors and prints each figure beside its budget, marking those over it. A missing netlist or net, or a capacitor line it cannot read, stops it with an error. signoff does not judge these figures.
 
-| Figure | Budget (fF) | 59c3467 | 2ef2374 | c3a6459 |
+| Figure | Budget (fF) | 59c3467 | 2ef2374 | 3723918 |
 |---|---|---|---|---|
-| in switch, inner nodes, signal / reference half | 30 | 67.9 / 67.2 | 58.5 / 58.5 | 58.5 / 58.5 |
-| into fs / fr from in, inb, ref, refb, az1, az1b and the switches' inner nodes | 2 | 10.8 / 10.1 | 9.9 / 9.3 | 9.6 / 9.6 |
-| worst difference of one net's coupling into fs and fr | 0.1 | 0.48 (ref) | 0.38 (in) | 0.01 (in) |
+| in switch, inner nodes, signal / reference half | 30 | 67.9 / 67.2 | 58.5 / 58.5 | 67.2 / 67.2 |
+| into fs / fr from in, inb, ref, refb, az1, az1b and the switches' inner nodes | 2 | 10.8 / 10.1 | 9.9 / 9.3 | 10.7 / 10.7 |
+| worst difference of one net's coupling into fs and fr | 0.1 | 0.48 (ref) | 0.38 (in) | 0.01 (inb) |
 | y1s / y1r, without the coupling to its own a2 | 50 | 103.5 / 104.1 | 103.5 / 104.1 | 103.5 / 104.1 |
 | y2s / y2r | 50 | 92.0 / 93.6 | 92.0 / 93.6 | 94.3 / 96.0 |
 | a1s / a1r, without the coupling to its own f | 20 | 56.2 / 58.5 | 56.2 / 58.5 | 56.2 / 58.5 |
@@ -213,9 +213,9 @@ The extracted wiring is far above the schematic's former estimates (61 fF on f, 
 | y1 to a1, y2 to a2, worst of both halves | 2 | 9.6, 9.5 | 9.6, 9.5 | 9.6, 11.0 |
 | y1s to y1r, y2s to y2r | 2 | 11.6, 9.4 | 11.6, 9.4 | 11.6, 9.5 |
 
-Every column is from `signoff run signoff/core.toml --only drc,lvs,pex` on the extracted layout at the named commit. At 2ef2374 the switch channel runs on alternating m3 and m2 tracks 0.42 µm apart, which brought the pfet row 4.2 µm closer to the nfet row, and ref and refb are labelled where their tracks start. Doubling that pitch in a trial added 11.5 fF to each in switch, about 1.5 fF for each µm of channel height, so only about 13 fF of the 58.5 fF scales with the channel's present height of about 8.5 µm, and the rest lies in the tracks' length and in the devices' own bars, gate heads and capacitor plates. The in switch's boost logic (late, boot, bootb, boot2, track and trackb) carries 38.8 fF, since each of its gates has its nfet below the channel and its pfet above it, so the next step for the 30 fF budget is a boot circuit whose logic sits in one row with its own short wiring.
+Every column is from the extracted layout at the named commit (`signoff run signoff/core.toml --only drc,lvs,pex`, or a `signoff sim` that extracted the core). The present layout (3723918) has stage 2's shorts at six fingers, which adds 2 to 3 fF to y2 and a2 and 1.5 fF between them, and Cc1 buses that cross at the centre line. The switch row is a mirror image apart from the port stubs at its ends, and the plates' unequal couplings came from the buses: the signal half's ran 0.7 µm closer to the switch row than the reference half's and over a longer span, within Magic's 8 µm side halo. Each bus now runs on the lower level over its own half and on the upper over the other half, and the plate imbalance is the only figure within its budget.
 
-At c3a6459 stage 2's shorts have six fingers, which adds 2 to 3 fF to y2 and a2 and 1.5 fF between them, and the Cc1 buses cross at the centre line. With the six fingers alone (4f701c1) in still coupled 0.96 fF into fs and 0.58 fF into fr, as at 2ef2374. The switch row is a mirror image apart from the port stubs at its ends, and the difference came from the buses: the signal half's ran 0.7 µm closer to the switch row than the reference half's and over a longer span, and Magic's side halo in this kit is 8 µm. Swapping the two bus levels in a trial (the same run on a copy of the layout) swapped the two figures. With the crossing, in couples 0.77 fF into fs and 0.78 fF into fr, and the plate imbalance is the only figure within its budget.
+At 2ef2374 the switch channel ran on alternating m3 and m2 tracks 0.42 µm apart, 4.2 µm lower, which took each in switch's inner wiring to 58.5 fF and the offset at ss_cold from 5.31 to 3.99 mV. It raised the offset at ff_hot from 2.16 to 3.17 mV, and the transistors' offset without mismatch at ss_cold, vref 1.4 V, went from -0.375 to -1.125 mV, which the model cannot follow, so the channel is back on one layer (doc/attempts/offset.md). Doubling the two-layer pitch in a trial added 11.5 fF to each in switch, so only a small part of the wiring scales with the channel's height. The in switch's boost logic (late, boot, bootb, boot2, track and trackb) carries about 39 fF, since each of its gates has its nfet below the channel and its pfet above it, so the 30 fF budget needs a boot circuit whose logic sits in one row with its own short wiring.
 
 ## CPU time
 

@@ -125,3 +125,7 @@ On the extracted core at 4f701c1 the in phase coupled 0.96 fF into fs and 0.58 f
 ## Low-power setup at ss_cold longer than the late-step row allows
 
 The late_step_lowpower row gives a 5 mV level 20 ns before the edge after a full-range level. On the extracted core at ss_cold it makes 2 wrong decisions at every vref, and it still did after the shorts were made to close at least 10 ns after `ref` in low power. The low-power setup sweep found the cause: at ss_cold a 5 mV level that follows a full-range level on the other side of vref must arrive 40 to 45 ns before the rising edge at the clock source, since one slice of each stage must bring its output back from the rail (with all four slices on, as a diagnostic on the schematic, the same bench was right at 20 ns). It is not fixed. The row stays pending, and the datasheet gives the low-power setup time per corner.
+
+## Two-layer switch channel withdrawn
+
+The two-layer switch channel (m3 and m2 tracks 0.42 um apart) lowered each in switch's inner wiring from 67.9 to 58.5 fF and the offset at ss_cold from 5.31 to 3.99 mV, but raised it at ff_hot from 2.16 to 3.17 mV, and the model bench found the transistors' offset without mismatch at ss_cold, vref 1.4 V, moved from -0.375 to -1.125 mV, 1.25 mV from the model against its 0.5 mV row. The same layout script with the channel on one layer gave -0.375 mV again (`signoff sim signoff/skiaz.toml model --corner ss_cold --at vref=1.4`, extracted core, on copies of the tree with each version of layout/core.py), so the channel is back on one layer. With stage 2's six-finger shorts the transistors read -0.875 mV there, which the model follows now that it takes each half's own steps.
