@@ -582,13 +582,15 @@ TA1 to TA5 from the second.
        sign-off runs took sigma from 2.1 to 0.51 mV, and the stage outputs
        carry 90 to 114 fF.
      - serious
-     - Partly fixed. The switch row's channel runs on m3 and m2 in turn,
-       4.2 um shorter, which took each in switch's inner wiring from 67.9
-       to 58.5 fF (budget 30 fF) and the ss_cold offset from 5.31 to
-       3.99 mV, while ff_hot rose from 2.16 to 3.17 mV. The boost logic,
-       with its nfets below the channel and its pfets above it, still
-       carries 38.8 fF, and the stage nodes keep their wiring; both are
-       listed (wiring_budgets, offset).
+     - Not fixed. A switch channel on m3 and m2 in turn, 4.2 um shorter,
+       took each in switch's inner wiring from 67.9 to 58.5 fF (budget
+       30 fF) and the ss_cold offset from 5.31 to 3.99 mV, but ff_hot rose
+       from 2.16 to 3.17 mV and the halves gained a systematic offset the
+       model cannot follow, so it was withdrawn. The boost logic, with its
+       nfets below the channel and its pfets above it, carries about
+       39 fF, and the stage nodes keep their wiring; both are listed
+       (wiring_budgets, offset). The Cc1 buses now cross at the centre
+       line, so each net couples equally into both plates (0.01 fF).
      - offset row at every corner; ``make wiring`` prints the budgeted
        wiring figures from the extracted netlist of a sign-off run.
    * - EC2

@@ -20,6 +20,8 @@ The switch row's channel now runs on m3 and m2 tracks in turn, 0.42 um apart, so
 
 `signoff sim signoff/skiaz.toml offset --corner ss_cold` on the extracted core reads 5.31 mV with the layout of 59c3467 (mean 0.47 mV, sigma 1.61 mV) and 3.99 mV with that of 2ef2374 (mean -0.90 mV, sigma 1.03 mV, samples from -2.875 to 0.875 mV). Both runs use the same decks, seed and samples, with only the extracted core changed. The same change makes the other corners worse: `signoff sim signoff/skiaz.toml offset --corner tt,ff_hot` with the layout of 2ef2374 reads 1.60 mV at tt (mean 0.15 mV, sigma 0.48 mV) and 3.17 mV at ff_hot (mean 0.53 mV, sigma 0.88 mV), against 1.19 mV at tt in the sign-off run at 9d8a233 and 2.16 mV at ff_hot with the layout of 59c3467 in a rerun of the same command there, so the row is now missed at ff_hot as well. The cause at ff_hot has not been looked for; the one coupling that the change made unequal between the halves is in's, 0.96 fF into fs against 0.58 fF into fr. With the new layout, `signoff sim signoff/skiaz.toml fast --corner ss_cold --at vref=0.3,0.9,1.4` still decides every pair at each threshold, with delay_ns from 1.42 to 1.53 ns, at least 40.9 mV between y2s and y2r at the strobe, and settle_ratio from 0.89 to 0.95 as before. Magic numbers the devices in another order once the layout changes, so a sample's draw lands on other devices and samples of the same number are not comparable between the two layouts.
 
+The two-layer channel was later withdrawn. At ss_cold, vref 1.4 V, it moved the transistors' offset without mismatch from -0.375 to -1.125 mV (model bench, extracted core), which breaks the model's agreement row, and it made ff_hot miss. The channel is on one layer of m3 again, so the row's figures are those of the one-layer layout.
+
 ## The in switch's opening sequence
 
 Two samples of opposite sign from each of those runs were rerun by hand from copies of their run folders, with SPICE_USERINIT_DIR set to the configuration's spice folder. Unmodified copies reproduced signoff's figures (-3.125 and 2.625 mV for samples 1 and 4 at 59c3467, -2.375 and 0.875 mV for samples 1 and 8 at 2ef2374), and the probed copies, which only save more nodes, gave the same. Each figure below is the mean over the 36 cycles after the lead-in, taken at the moment `in` falls through vdd/2.
