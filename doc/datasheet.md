@@ -109,7 +109,7 @@ From `make speed` (`signoff sim signoff/skiaz.toml speed_change --corner tt,ss_c
 
 ## Transition and aliasing
 
-The model (model/) describes skiaz as two matched halves. Its parameters come from block benches that the model bench runs on the extracted core at the same corner: the phase times of the clock generator, a transient of the chain (the share of stage 1's injection that the az1 to az2 gap stores, the gain at the strobe, the memory of the previous level, the step of each switch as it opens and the input switch's resistance), a small-signal and .noise run (each stage's differential and common-mode gain and bandwidth) and a stair on the latch alone. Because both halves take the signal half's steps, the injection terms cancel, and the residual offset without mismatch is the latch's own offset over the gain at the strobe plus the memory of the previous level. doc/model_results.md gives the terms at each corner.
+The model (model/) describes skiaz as two halves, each with its own measured injection steps. Its parameters come from block benches that the model bench runs on the extracted core at the same corner: the phase times of the clock generator, a transient of the chain (the share of stage 1's injection that the az1 to az2 gap stores, the gain at the strobe, the memory of the previous level, the step of each switch as it opens and the input switch's resistance), a small-signal and .noise run (each stage's differential and common-mode gain and bandwidth) and a stair on the latch alone. The residual offset without mismatch is the difference of the two halves' steps referred to the input, plus the latch's own offset over the gain at the strobe and the memory of the previous level. doc/model_results.md gives the terms at each corner.
 
 The transition curve spreads that offset by a Gaussian whose sigma adds the kT/C of both far plates to the .noise estimate at the auto-zero point. ngspice has no periodic noise analysis, so the width is an estimate, and at ss_cold it carries the noise row's overstatement of the unboosted switches.
 
