@@ -239,10 +239,12 @@ The logic and flow benches run no ngspice. The flow takes about 55 s and 66 CPU 
 
 ## Open items
 
-Every figure not met is listed in signoff/pending, which CI prints. Every part of the specification is built. doc/design_review.rst holds the design reviews and the test or run for each finding, doc/failures.md the design failures met so far with their causes and fixes, doc/attempts/ the recorded attempts at rows still missed, and doc/crossings.md the runs at the crossings of the supply, temperature and passive ranges.
+Every figure not met is listed in signoff/pending, which CI prints. The window-comparator pair that the specification announces is not built yet and is listed there too. doc/design_review.rst holds the design reviews and the test or run for each finding, doc/failures.md the design failures met so far with their causes and fixes, doc/attempts/ the recorded attempts at rows still missed, and doc/crossings.md the runs at the crossings of the supply, temperature and passive ranges.
 
-The offset row is missed at ss_cold and ff_hot on the extracted core, with 3.99 and 3.17 mV at 2ef2374, where the layout before it missed it at ss_cold only (5.31 mV, and 2.16 mV at ff_hot). At ss_cold the latch is strobed about 0.3 ns after `in` falls, while the in switch's main gate falls and its plate is reset 0.2 to 0.4 ns later, during the latch's regeneration. On the schematic the main gate is down 0.09 ns before the strobe, so the wiring of the extracted boost logic moves the switch's opening past it, and the extracted boost is 21 % under the schematic's ("Residual offset at ss_cold on the extracted core", section "The in switch's opening sequence"). Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the 90 to 114 fF of wiring on each extracted stage output lowers (doc/attempts/offset.md). Closing it needs stage outputs with far less wiring or a latch input that is auto-zeroed too, which changes the plan. The fast settle row is missed at ss_cold, where the first window follows the vref pin's recovery from the deck's far start through the bench's 1 kOhm. In low-power mode at ss_cold a near level that arrives 20 ns before the edge after a full-range level is still misread, also with the shorts closing at least 10 ns after `ref`, because one slice's gm cannot recover in time. The low-power setup sweep puts the setup time at that corner at 45.25 ns (Late near level in low-power mode at ss_cold, attempt 4).
+The offset row is missed at ss_cold on the extracted core. On the extracted core the latch is strobed about 0.3 ns after `in` falls, while the in switch's main gate falls and its plate is reset 0.2 to 0.4 ns later, during the latch's regeneration; on the schematic the main gate is down 0.09 ns before the strobe. The wiring of the extracted boost logic delays the switch's opening and leaves the boost 21 % under the schematic's ("Residual offset at ss_cold on the extracted core", section "The in switch's opening sequence"). Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the stage outputs' wiring lowers. A strobe that waits for a replica of the in switch's opening would move clk to out past 2 ns at ss_cold, and a two-layer switch channel lowered the ss_cold figure but raised ff_hot's and was withdrawn. The next steps are a boot circuit with its logic in one row and the output offset storage at the latch input that the plan describes, each with its own review first.
 
-Stage 2's short is 30/0.15 µm in the schematics and, since c3a6459, in the layout. With the 20 µm shorts still drawn, the fast ringing row read 8.2 % at ss_cold on the extracted core, because stage 2's gm·R was close to 1 there and a small slow remainder carried y2s past its end value after a common-mode step. The drawn 30 µm shorts read 0 at every corner and threshold (Ringing of the auto-zero loops).
+In low-power mode at ss_cold a near level that arrives 20 ns before the edge after a full-range level on its other side is still misread, also with the shorts closing at least 10 ns after `ref`, because one slice's gm cannot recover in time. The low-power setup sweep puts the setup time at that corner at 45.25 ns (Late near level in low-power mode at ss_cold, attempt 4).
 
-The model_offset row is met with no margin at ss_cold, vref 1.4 V, where the model's 0.125 mV and the transistors' -0.375 mV differ by exactly the 0.5 mV limit. The model gives both halves the signal half's measured steps, so it cannot follow the 0.25 to 0.75 mV by which the transistors' offset without mismatch moves with vref, which comes from differences between the two drawn halves.
+The switch stress rule is missed by 0.11 to 0.15 V: the in switch's plate reset sees 2.09 V gate to drain at ff_hot, and the reference switch's plate-gate pfet 2.13 V gate to source at ss, -40 °C, 1.98 V, because the bottom plate dips below vss as the switch opens. The kit on this machine gives no limit for the 1.8 V devices' body terminals, so gate and drain to body (2.12 V) are printed and not judged.
+
+The model_offset row is met with no margin at ss_cold, vref 1.4 V, and at ff_hot, vref 0.3 and 0.9 V, where model and transistors differ by the 0.5 mV limit on the 0.25 mV stair. The model takes each half's own injection steps, which brought it to the transistors' -0.875 mV at ss_cold, vref 1.4 V, after stage 2's shorts were widened, and its in switch term stays small, since the share of the sampling step that reaches the strobe does not hold for a step in one half alone.
