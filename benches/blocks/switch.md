@@ -54,7 +54,7 @@ switch.sp drives each cell through drivers like the clock generator's (0.84/1.68
 | in_step_09_mv, _min_mv, _max_mv | step of the floating far plate as the in switch opens, at 0.9 V and over 0.3 to 1.4 V |
 | in_ / ref_idd_ua | cell supply current over ten cycles, drivers excluded |
 
-switch_stress.sp puts an in switch (width 1) and a ref switch (width 3) on one far plate with the phases of the architecture at 50 MHz (in from clk fall + 2.0 ns to clk rise + 0.1 ns, ref from clk rise + 1.0 ns to clk fall + 1.6 ns). vref is 0.3 V for four decisions and 1.4 V for four more, and inp takes the far end and a level 5 mV from the threshold in turn, so each switch closes across a 1.1 V step in both directions. The vref pin carries 300 fF for the other half's Cc1. tg_vmax_v is the largest difference between any two terminals of any device of both cells over the run, tg_boost_vmax_v the same over the devices that touch the top plate, the gate or the link, main_gate_vmax_v the main switch's gate to either side, and phase_vmax_v the highest level of the phases themselves.
+switch_stress.sp puts an in switch (width 1) and a ref switch (width 3) on one far plate with the phases of the architecture at 50 MHz (in from clk fall + 2.0 ns to clk rise + 0.1 ns, ref from clk rise + 1.0 ns to clk fall + 1.6 ns). vref is 0.3 V for four decisions and 1.4 V for four more, and inp takes the far end and a level 5 mV from the threshold in turn, so each switch closes across a 1.1 V step in both directions. The vref pin carries 300 fF for the other half's Cc1. The deck writes every node of both cells to switch_stress.raw, and measure.stress reads the devices of skiaz_tg from its netlist and takes, over the run, the largest gate-source, gate-drain or drain-source voltage of any device (channel_vmax_v, the rule's figure, at most 1.98 V), the largest gate-body voltage (gate_body_vmax_v) and the largest drain- or source-body voltage (junction_vmax_v), and names the worst device of each in its log. phase_vmax_v is the highest level of the phases themselves. The kit on this machine carries voltage limits for its 5 V, 10.5 V and 20 V devices only, so the two body figures are printed against no limit.
 
 ## Results
 
@@ -74,9 +74,9 @@ All figures are from the schematic with estimated wire loads, from `signoff sim 
 | in_step_09_mv | -2.57 | -2.17 | -2.62 | -1.85 | -3.38 |
 | in_step_min_mv / _max_mv | -3.67 / -1.74 | -3.71 / -1.80 | -3.56 / -1.65 | -3.01 / -1.13 | -4.43 / -2.42 |
 | in_idd_ua / ref_idd_ua | 5.6 / 5.7 | 5.1 / 5.2 | 6.2 / 6.3 | 4.9 / 5.0 | 6.5 / 6.6 |
-| tg_vmax_v | 1.94 | 1.78 | 2.08 | 1.74 | 2.12 |
-| tg_boost_vmax_v | 1.92 | 1.78 | 2.07 | 1.72 | 2.11 |
-| main_gate_vmax_v | 1.55 | 1.44 | 1.66 | 1.46 | 1.70 |
+| tg_vmax_v, every terminal pair (earlier deck) | 1.94 | 1.78 | 2.08 | 1.74 | 2.12 |
+| tg_boost_vmax_v (earlier deck) | 1.92 | 1.78 | 2.07 | 1.72 | 2.11 |
+| main_gate_vmax_v (earlier deck) | 1.55 | 1.44 | 1.66 | 1.46 | 1.70 |
 | phase_vmax_v | 1.89 | 1.74 | 2.05 | 1.70 | 2.08 |
 
 The in switch's step moves by about 2 mV over 0.3 to 1.4 V, nearly in proportion to the level, because the bottom plate falls from `a` to vss after the main gate has opened and couples through the junction of `b`. The reference half's in switch makes the same step at the threshold, so the level dependence is a gain term and not an offset.
@@ -89,7 +89,7 @@ The core bench in fast mode at vref 0.9 V with this cell, both switches at width
 
 ## Open items
 
-- tg_stress is missed: 2.12 V at ss_cold_high and 2.08 V at ff_hot. The main gate stays 0.28 V under 1.98 V to either side, and no device sees the boosted level against vss. The excess comes from edges: the bottom plate dips about 0.13 V below vss as the reset releases it, logic stack nodes are kicked about 0.1 V past a rail, and the phases from the drivers themselves reach 2.05 to 2.08 V. The clock generator's own `in` reached 2.0 V at ff_hot in its block bench, from a copy of that deck with the maximum printed, which is not kept.
+- tg_stress is missed: the largest gate-source, gate-drain or drain-source voltage is 2.09 V at ff_hot (the in switch's plate reset, gate to drain) and 2.13 V at ss, -40 °C, 1.98 V (the ref switch's plate-gate pfet, gate to source), `signoff sim benches/blocks/switch.toml switch_stress --corner ff_hot,ss_cold_high -j 2` on the schematic at commit a7f3844. In both the bottom plate dips below vss as the switch opens, 0.11 to 0.15 V. The gate-body and junction figures reach 2.09 and 2.09 V at ff_hot and 2.12 V at ss_cold_high (the ref switch's start device and plate-gate inverter). The main gate stays 0.28 V under 1.98 V to either side of the channel, and the phases from the drivers reach 2.05 to 2.08 V. The tg_vmax_v row of the table is from the earlier deck, which took every terminal pair including the bodies.
 - The ref switch brings f within 10 mV of the matched plate in 0.81 ns at tt and 1.32 ns at ss_cold, later than az1 closes after ref in the clock generator's block bench (0.77 ns at tt, 1.14 ns at ss_cold, from the table in Clock generator and decision blocks). The boost starts 0.36 ns (tt) and 0.65 ns (ss_cold) after `on`, and a wider ref switch does not shorten that. The boost delay cannot be shorter without raising tg_vmax_v at 1.98 V.
 - The main gate opens 0.10 to 0.17 ns after `on` falls. The clock generator's strobe follows the fall of `in` by 0.125 ns at ff_hot and 0.17 ns at tt, so the margin is about 0.02 ns at ff_hot.
 - Each cell has 35 MOS devices and 3 MIM capacitors, against 4 devices in the first cut, and the ref cell loads `ref` and `refb` with about 8 and 13 um of gate.
