@@ -89,7 +89,7 @@ The core bench in fast mode at vref 0.9 V with this cell, both switches at width
 
 ## Open items
 
-- tg_stress is missed: the largest gate-source, gate-drain or drain-source voltage is 2.09 V at ff_hot (the in switch's plate reset, gate to drain) and 2.13 V at ss, -40 °C, 1.98 V (the ref switch's plate-gate pfet, gate to source), `signoff sim benches/blocks/switch.toml switch_stress --corner ff_hot,ss_cold_high -j 2` on the schematic at commit a7f3844. In both the bottom plate dips below vss as the switch opens, 0.11 to 0.15 V. The gate-body and junction figures reach 2.09 and 2.09 V at ff_hot and 2.12 V at ss_cold_high (the ref switch's start device and plate-gate inverter). The main gate stays 0.28 V under 1.98 V to either side of the channel, and the phases from the drivers reach 2.05 to 2.08 V. The tg_vmax_v row of the table is from the earlier deck, which took every terminal pair including the bodies.
+- tg_stress is missed: the largest gate-source, gate-drain or drain-source voltage is 2.09 V at ff_hot (the in switch's plate reset, gate to drain) and 2.13 V at ss, -40 °C, 1.98 V (the ref switch's plate-gate pfet, gate to source), `signoff sim benches/blocks/switch.toml switch_stress --corner ff_hot,ss_cold_high -j 2` on the schematic at commit a7f3844. In both the bottom plate dips below vss as the switch opens, 0.11 to 0.15 V. The gate-body and junction figures reach 2.09 V at ff_hot and 2.12 V at ss_cold_high (the ref switch's plate-gate logic, start device and boot2 inverter). The main gate stays 0.28 V under 1.98 V to either side of the channel, and the phases from the drivers reach 2.05 to 2.08 V. The tg_vmax_v row of the table is from the earlier deck, which took every terminal pair including the bodies.
 - The ref switch brings f within 10 mV of the matched plate in 0.81 ns at tt and 1.32 ns at ss_cold, later than az1 closes after ref in the clock generator's block bench (0.77 ns at tt, 1.14 ns at ss_cold, from the table in Clock generator and decision blocks). The boost starts 0.36 ns (tt) and 0.65 ns (ss_cold) after `on`, and a wider ref switch does not shorten that. The boost delay cannot be shorter without raising tg_vmax_v at 1.98 V.
 - The main gate opens 0.10 to 0.17 ns after `on` falls. The clock generator's strobe follows the fall of `in` by 0.125 ns at ff_hot and 0.17 ns at tt, so the margin is about 0.02 ns at ff_hot.
 - Each cell has 35 MOS devices and 3 MIM capacitors, against 4 devices in the first cut, and the ref cell loads `ref` and `refb` with about 8 and 13 um of gate.
