@@ -79,42 +79,42 @@ In low-power mode az2 opens 4.87 ns after the falling edge at tt (9.30 ns at ss_
 
 ## Results
 
-Every figure below comes from one `make test` (pytest, then `signoff run` on signoff/core.toml and signoff/skiaz.toml), run by `.ci/run` in a clean clone at commit 9d8a233. In signoff/skiaz.toml the core is the extracted layout and the clock generator, latch, SR latch and register are schematics with estimated wire loads. Rows with three vrefs give the worst of vref 0.3, 0.9 and 1.4 V at each corner. Met means met at every corner run.
+Every figure below comes from one `.ci/run` in a clean clone at commit 3a885c9, with ../shared beside it and an empty HOME: `make`, then `make test` (pytest, then `signoff run` on signoff/core.toml and signoff/skiaz.toml). In signoff/skiaz.toml the core is the extracted layout and the clock generator, latch, SR latch and register are schematics with estimated wire loads, which is why signoff calls its rows "met on the schematic". Rows with three vrefs give the worst of vref 0.3, 0.9 and 1.4 V at each corner. Met means met at every corner run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | decide_typical: wrong decisions, fast mode, typical | 0 | 0 | | | met |
 | decide_fast: wrong decisions, fast mode | 0 | 0 | 0 | 0 | met |
 | decide_lowpower: wrong decisions, low power | 0 | 0 | 0 | 0 | met |
-| delay: clock edge to valid output (ns) | 2 | 0.83 | 1.51 | 0.69 | met |
-| offset: \|mean\| + 3 sigma, 30 samples, vref 0.9 V (mV) | 3 | 1.19 | 5.31 | 2.16 | pending |
-| idd_fast (mA) | 1.4 | 1.24 | | | met |
-| idd_lowpower (uA) | 400 | 326 | | | met |
-| az_settle_fast: share of the phase | 0.8 | 0.68 | 0.95 | 0.55 | pending |
+| delay: clock edge to valid output (ns) | 2 | 0.83 | 1.54 | 0.68 | met |
+| offset: \|mean\| + 3 sigma, 30 samples, vref 0.9 V (mV) | 3 | 1.57 | 4.66 | 2.63 | pending |
+| idd_fast (mA) | 1.4 | 1.25 | | | met |
+| idd_lowpower (uA) | 400 | 328 | | | met |
+| az_settle_fast: share of the phase | 0.8 | 0.41 | 0.62 | 0.54 | met |
 | az_ringing_fast (%), loop-step bench | 2 | 0 | 0 | 0 | met |
-| az_settle_lowpower: share of the phase | 0.8 | 0.21 | 0.26 | 0.42 | met |
+| az_stability_fast: least phase margin (deg) | at least 70 | 93.1 | 84.7 | 94.7 | met |
+| az_settle_lowpower: share of the phase | 0.8 | 0.19 | 0.26 | 0.20 | met |
 | az_ringing_lowpower (%), loop-step bench | 2 | 0 | 0 | 0 | met |
-| startup: cycles after the ramp, vref 0.9 V | 2 | 0 | 1 | 0 | met |
-| model_offset: model against transistors without mismatch (mV) | 0.5 | 0.25 | 0.50 | 0.25 | met |
-| noise, stretch, estimate, vref 0.9 V (uV) | 300 | 488 | 1752 | 560 | missed (stretch) |
+| az_stability_lowpower: least phase margin (deg) | at least 70 | 97.0 | 95.7 | 98.3 | met |
+| startup: cycles after the ramp, vref 0.9 V | 2 | 0 | 0 | 0 | met |
+| model_offset: model against transistors without mismatch (mV) | 0.5 | 0.25 | 0.50 | 0.50 | met |
+| noise, stretch, estimate, vref 0.9 V (uV) | 300 | 486 | 1745 | 557 | missed (stretch) |
 | ripple, stretch: wrong decisions | 0 | 0 | 1 | 0 | missed (stretch) |
 | late_step_fast (project row): wrong decisions | 0 | 0 | 0 | 0 | met |
 | late_step_lowpower (project row): wrong decisions | 0 | 0 | 2 | 0 | pending |
-| strobe_cm_fast, strobe_cm_lowpower (project rows): lowest latch input common mode (V) | at least 0.45 | 0.72 / 0.71 | 0.68 / 0.69 | 0.72 / 0.71 | met |
-| strobe_cm_fast_high, strobe_cm_lowpower_high (project rows): highest (V) | at most 1.3 | 0.74 / 0.73 | 0.71 / 0.71 | 0.74 / 0.73 | met |
+| strobe_cm_fast, strobe_cm_lowpower (project rows): lowest latch input common mode (V) | at least 0.45 | 0.72 / 0.72 | 0.68 / 0.69 | 0.73 / 0.72 | met |
+| strobe_cm_fast_high, strobe_cm_lowpower_high (project rows): highest (V) | at most 1.3 | 0.75 / 0.74 | 0.71 / 0.71 | 0.75 / 0.75 | met |
+| a1_close_fast, a2_close_fast (project rows): distance from the stored point as each short closes (mV) | at most 10 | 0.47 / 3.25 | 1.44 / 6.57 | 0.42 / 2.05 | met |
+| a1_close_lowpower, a2_close_lowpower (project rows) (mV) | at most 10 | 0.19 / 2.55 | 2.05 / 4.04 | 0.43 / 1.70 | met |
 | core_decide (signoff/core.toml): wrong signs at the strobe, core alone | 0 | 0 | 0 | 0 | met |
 | speed_change_masked (project row): wrong decisions presented as valid after a change of speed, vref 0.9 V | 0 | 0 | 0 | 0 | met |
 | logic_bench: failed checks / logic_reset: unknown outputs | 0 / 0 | 0 / 0 | | | met |
 | flow_setup, flow_hold: worst slack over the slow and fast corners (ns) | at least 0 | 7.79 / 0.229 | | | met |
 | flow_violations, flow_derate (%), flow_period (ns) | 0, at least 5, at most 20 | 0, 5, 20 | | | met |
 
-The two az_ringing rows come from the loop-step benches alone, run with `signoff sim` on the extracted core, and not from that run: az_ringing_lowpower at commit c6b2316 (benches/blocks/stage.md) and az_ringing_fast at c3a6459, the first layout with stage 2's 30 µm shorts, at tt, ss_cold and ff_hot for vref 0.3, 0.9 and 1.4 V.
+signoff/core.toml ends in SIGNOFF PASS: zero DRC errors, an LVS match, the extraction and core_decide on the extracted core, and its planted layout fault (a Cc1 unit moved to the other half) is caught by LVS. signoff/skiaz.toml ends in SIGNOFF OPEN with the rows marked pending above, and its three planted faults are caught: the swapped latch outputs by decide_typical (10 wrong decisions at tt), the signal half's input dummies drawn at full size by model_offset (1.5 mV at ss_cold, vref 0.9 V) and the one-flop speed synchronizer by logic_bench (3625 failed checks).
 
-signoff/core.toml ends in SIGNOFF PASS: zero DRC errors, an LVS match, the extraction and core_decide on the extracted core, and its planted layout fault is caught by LVS. signoff/skiaz.toml ends in SIGNOFF OPEN with the rows marked pending above, and its three planted faults are caught: the swapped latch outputs by decide_typical (10 wrong decisions at tt), the signal half's input dummies drawn at full size by model_offset (1.5 mV at ss_cold, vref 0.9 V) and the one-flop speed synchronizer by logic_bench (3625 failed checks).
-
-The stability rows az_stability_fast and az_stability_lowpower were not part of that run. Their loop-gain benches, run alone with `signoff sim` at tt, ss_cold and ff_hot for vref 0.3, 0.9 and 1.4 V on the extracted core at c3a6459, give a least phase margin of 84.7 degrees in fast mode and 95.7 degrees in low power, both at ss_cold and both in stage 1's differential loop.
-
-The offset row is met on the schematic at every corner (1.21, 1.79 and 2.37 mV at tt, ss_cold and ff_hot, `signoff sim signoff/skiaz.toml offset` at commit b6c1597 before the core was drawn, and 1.71 mV at ss_cold with the present bias, the same command with `--schematic` on this design), and the extracted core misses it at ss_cold. With the shorter switch channel of 2ef2374 the ss_cold figure is 3.99 mV (mean -0.90 mV, sigma 1.03 mV), against 5.31 mV with the layout of 59c3467, both from `signoff sim signoff/skiaz.toml offset --corner ss_cold` on the extracted core with the same decks and seed. The same layout reads 1.60 mV at tt and 3.17 mV at ff_hot, where the layout of 59c3467 reads 2.16 mV at ff_hot (the same command at that corner), so the change moves the miss from one corner to two while lowering the worst figure. Stage 2's trip mismatch is left on y2s - y2r after auto-zero and reaches the latch divided only by the chain's gain at the strobe, which the extracted wiring on the stage outputs lowers (doc/attempts/offset.md). The ripple stretch row makes one wrong decision at ss_cold, vref 0.9 V: the +5 mV decision after a 0.3 V level, which the fast bench decides right without ripple. The noise figure is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
+The offset spread at ss_cold is sigma 1.41 mV about a mean of -0.42 mV on the extracted core, against 1.71 mV for |mean| + 3 sigma on the schematic (`signoff sim signoff/skiaz.toml offset --corner ss_cold --schematic` on an earlier tree of this design). The noise figure is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold. The ripple stretch row makes one wrong decision at ss_cold, vref 0.9 V, the +5 mV decision after a 0.3 V level, which the fast bench decides right without ripple.
 
 ## Block figures
 
@@ -122,12 +122,12 @@ Each block has a bench of its own in benches/blocks, run through signoff outside
 
 | Block bench | Note | Figures at tt, ss_cold and ff_hot |
 |---|---|---|
-| switch, switch_stress | switch.md | closed resistance 908, 1104 and 705 Ohm (in) and 325, 402 and 258 Ohm (ref) at the worst level of 0.3 to 1.4 V; largest voltage between two terminals of a switch device at 1.98 V: 2.08 V (ff_hot) and 2.12 V (ss, -40 °C, 1.98 V) against 1.98 V |
+| switch, switch_stress | switch.md | closed resistance 908, 1104 and 705 Ohm (in) and 325, 402 and 258 Ohm (ref) at the worst level of 0.3 to 1.4 V; largest gate-source, gate-drain or drain-source voltage of a switch device at 1.98 V: 2.09 V (ff_hot) and 2.13 V (ss, -40 °C, 1.98 V) against 1.98 V |
 | stage_pair | stage.md | common-mode gain 4.6, 4.3 and 3.9 a stage (limit 5); differential gain 10.7, 11.1 and 7.8; G at the strobe 21, 27 and 11 in fast mode against the plan's 70 |
-| stage_mismatch | stage.md | differential output conductance of the stage-1 pair at least 0.61 of nominal in each of 30 draws per corner and mode (limit 1/3) |
+| stage_mismatch | stage.md | differential output conductance of the stage-1 pair at least 0.62 of nominal in each of 30 draws per corner and mode (limit 1/3) |
 | loopgain | stage.md | phase margin of every auto-zero loop, differential and common mode, at least 86° in both modes (limit 70°) |
-| gap | stage.md | share of stage 1's differential injection step stored by the az1 to az2 gap, 75 to 138 % against the plan's 90 % |
-| clkgen, latch | logic.md | phase order, in/ref gap, skew and the latch's decision times |
+| gap | stage.md | share of stage 1's differential injection step stored by the az1 to az2 gap, 76 to 141 % against the plan's 90 % |
+| clkgen, latch | logic.md | phase order, in/ref gap, skew, the shorts' closing after the boost command (0.95 to 3.1 ns in fast mode, 11.9 to 34.7 ns after ref in low power) and the latch's decision times |
 | core | chain.md | chain gain and stage-by-stage coupling and gain |
 
 ## Use
@@ -219,23 +219,27 @@ At 2ef2374 the switch channel ran on alternating m3 and m2 tracks 0.42 µm apart
 
 ## CPU time
 
-CPU seconds of every ngspice run, written by the deck itself from /proc at the end of its .control block (the model bench prints the sum of its own runs), in the same run at commit 9d8a233. signoff ran one simulation a core on eight cores. No run was timed alone.
+CPU seconds of every ngspice run, written by the deck itself from /proc at the end of its .control block (the model and loop-gain benches print the sum of their own runs), in the same run at commit 3a885c9. signoff ran one simulation a core on eight cores. No run was timed alone.
 
 | Configuration | Bench | Runs | CPU s in all | CPU s a run, tt | CPU s a run, ss_cold | CPU s a run, ff_hot |
 |---|---|---|---|---|---|---|
-| skiaz | fast | 9 | 207 | 21.4 to 25.9 | 21.1 to 24.3 | 21.3 to 24.4 |
-| skiaz | lowpower | 9 | 1023 | 109 to 118 | 109 to 133 | 105 to 118 |
-| skiaz | late_fast | 9 | 145 | 15.2 to 18.5 | 14.1 to 15.9 | 15.2 to 19.3 |
-| skiaz | late_lowpower | 9 | 721 | 76.3 to 86.2 | 75.7 to 95.0 | 76.6 to 78.4 |
-| skiaz | offset | 90 | 6269 | 55.8 to 79.8 | 62.5 to 76.6 | 64.8 to 97.1 |
-| skiaz | startup | 3 | 83 | 27.4 | 22.7 | 33.2 |
-| skiaz | ripple | 9 | 189 | 20.6 to 21.5 | 19.9 to 20.9 | 20.9 to 22.4 |
-| skiaz | noise | 3 | 6 | 2.0 | 1.9 | 1.9 |
-| skiaz | model | 9 | 653 | 66.8 to 80.3 | 71.0 to 78.0 | 69.3 to 73.9 |
-| skiaz | speed_change | 3 | 550 | 170 | 197 | 183 |
-| core | core | 9 | 210 | 22.8 to 25.2 | 22.7 to 22.9 | 21.2 to 25.1 |
+| skiaz | fast | 9 | 296 | 28.4 to 34.4 | 28.1 to 35.3 | 33.2 to 36.6 |
+| skiaz | lowpower | 9 | 1595 | 177 to 194 | 167 to 174 | 158 to 187 |
+| skiaz | late_fast | 9 | 226 | 26.1 to 28.4 | 22.5 to 27.4 | 20.8 to 27.9 |
+| skiaz | late_lowpower | 9 | 1350 | 146 to 195 | 129 to 172 | 112 to 163 |
+| skiaz | offset | 90 | 8753 | 78.8 to 138 | 80.9 to 122 | 76.1 to 126 |
+| skiaz | startup | 3 | 88 | 31.1 | 28.7 | 27.7 |
+| skiaz | ripple | 9 | 331 | 31.4 to 44.6 | 35.7 to 43.3 | 31.1 to 38.5 |
+| skiaz | noise | 3 | 6 | 2.1 | 2.3 | 2.0 |
+| skiaz | model | 9 | 792 | 72.8 to 101 | 76.0 to 84.6 | 90.2 to 103 |
+| skiaz | speed_change | 3 | 952 | 317 | 333 | 302 |
+| skiaz | loopstep_fast | 9 | 126 | 11.8 to 13.7 | 12.3 to 15.7 | 14.2 to 16.7 |
+| skiaz | loopstep_lowpower | 9 | 192 | 18.8 to 22.0 | 19.8 to 23.5 | 19.0 to 23.4 |
+| skiaz | loopgain_fast | 9 | 43 | 4.3 to 4.6 | 4.3 to 7.4 | 4.3 |
+| skiaz | loopgain_lowpower | 9 | 47 | 4.9 to 5.7 | 4.6 to 6.4 | 4.1 to 5.2 |
+| core | core | 9 | 214 | 21.2 to 23.0 | 23.2 to 25.5 | 24.4 to 25.1 |
 
-The logic and flow benches run no ngspice. The flow takes about 55 s and 66 CPU s alone, and runs twice: once beside signoff/core.toml for the speed-change bench's netlist and once as the flow bench. The planted faults rerun their rows: decide_typical at tt, logic_bench, and model_offset at every corner and threshold, nine more model runs. signoff gives each fault an equal share of its workers, so the model fault's runs go two at a time and the faults take about 5.5 minutes. The whole `.ci/run` took 28.3 minutes and 180 CPU minutes, about 90 minutes on two cores. The 90 offset runs are 58 % of it. To keep CI under 30 minutes the offset stair takes two lead-in cycles, 0.25 mV steps inside ±4 mV and 2 mV steps out to ±8 mV (39 cycles in place of 68), and the model bench's stair without mismatch runs over ±2.5 mV only. The speed-change row comes first among the project's own rows, since signoff starts runs in the order of the rows. A run with twelve signoff workers on the eight cores (commit 4404407) raised every run's CPU time by about a third and took longer, so signoff keeps one worker a core.
+The logic and flow benches run no ngspice. The flow runs twice, once beside signoff/core.toml for the speed-change bench's netlist and once as the flow bench. The planted faults rerun their rows: decide_typical at tt, logic_bench, and model_offset at every corner and threshold, nine more model runs, and they took 7.3 minutes. The whole `.ci/run` took 41.5 minutes and 268 CPU minutes, against 28.3 minutes and 180 CPU minutes at commit 9d8a233, so it misses the 30 minutes that CI aims at. The new loop-step and loop-gain benches add 7 CPU minutes and the main job (`make`) one fast run; the rest of the rise is the same benches taking 30 to 50 % more CPU time a run (fast 21 to 26 s a run at 9d8a233 against 28 to 37 s here, with the same deck apart from the clock generator's 30 more devices), which was not traced. The offset stair takes two lead-in cycles, 0.25 mV steps inside ±4 mV and 2 mV steps out to ±8 mV (39 cycles in place of 68), and the model bench's stair without mismatch runs over ±2.5 mV only. The speed-change row comes first among the project's own rows, since signoff starts runs in the order of the rows.
 
 ## Open items
 

@@ -50,27 +50,31 @@ The clock may run above 5 MHz only while skiaz_ctrl's `speed` reads 1. To enter 
 
 ## Electrical characteristics
 
-Unless a row says otherwise, the figures come from the extracted core in `.ci/run` at commit 9d8a233 (`signoff run signoff/skiaz.toml`), and a row taken at the three thresholds gives its worst over vref = 0.3, 0.9 and 1.4 V. Each corner's figure is its worst over the thresholds, min and max are over the three corners, and typ is tt.
+Unless a row says otherwise, the figures come from the extracted core in `.ci/run` at commit 3a885c9 (`signoff run signoff/skiaz.toml`), and a row taken at the three thresholds gives its worst over vref = 0.3, 0.9 and 1.4 V. Each corner's figure is its worst over the thresholds, min and max are over the three corners, and typ is tt.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
 | Wrong decisions, fast mode | ±5 mV after a full-range step, 50 MS/s | 0 | 0 | 0 | | 0 |
 | Wrong decisions, low-power mode | ±5 mV after a full-range step, 5 MS/s | 0 | 0 | 0 | | 0 |
-| Clock edge to out | fast mode, 5 mV overdrive | 0.69 (ff_hot) | 0.83 | 1.51 (ss_cold) | ns | 2 |
-| Residual offset, \|mean\| + 3 sigma | fast mode, vref 0.9 V, 30 mismatch samples | 1.19 (tt) | 1.19 | 5.31 (ss_cold) | mV | 3, missed at ss_cold |
+| Clock edge to out | fast mode, 5 mV overdrive | 0.68 (ff_hot) | 0.83 | 1.54 (ss_cold) | ns | 2 |
+| Residual offset, \|mean\| + 3 sigma | fast mode, vref 0.9 V, 30 mismatch samples | 1.57 (tt) | 1.57 | 4.66 (ss_cold) | mV | 3, missed at ss_cold |
 | Residual offset on the schematic | the same, ss_cold, `--schematic` | | | 1.71 | mV | |
-| Supply current, fast mode | 50 MS/s | 0.33 (ss_cold) | 1.24 | 2.39 (ff_hot) | mA | 1.4 at tt |
-| Supply current, low-power mode | 5 MS/s | 90.9 (ss_cold) | 326 | 625 (ff_hot) | µA | 400 at tt |
-| Start-up | decisions after a 100 ns supply ramp before all are right | 0 | 0 | 1 (ss_cold) | cycles | 2 |
-| Auto-zero settling, fast mode | time to stay within 1 mV, share of the phase | 0.55 (ff_hot) | 0.68 | 0.95 (ss_cold) | | 0.8, missed at ss_cold |
-| Auto-zero settling, low power | the same | 0.21 (tt) | 0.21 | 0.42 (ff_hot) | | 0.8 |
-| Auto-zero ringing, fast mode | swing back over swing past the end value | 14 (tt) | 14 | 288 (ss_cold) | % | 2, missed |
-| Auto-zero ringing, low power | the same | 233 (ff_hot) | 334 | 917 (ss_cold) | % | 2, missed |
-| Lowest latch input common mode at the strobe | fast / low power | 0.68 / 0.69 (ss_cold) | 0.72 / 0.71 | 0.72 / 0.71 (ff_hot / tt) | V | at least 0.45 |
-| Highest latch input common mode at the strobe | fast / low power | 0.70 / 0.71 (ss_cold) | 0.74 / 0.73 | 0.74 / 0.73 (tt) | V | at most 1.3 |
+| Supply current, fast mode | 50 MS/s | 0.35 (ss_cold) | 1.25 | 2.41 (ff_hot) | mA | 1.4 at tt |
+| Supply current, low-power mode | 5 MS/s | 92.3 (ss_cold) | 328 | 628 (ff_hot) | µA | 400 at tt |
+| Start-up | decisions after a 100 ns supply ramp before all are right | 0 | 0 | 0 | cycles | 2 |
+| Auto-zero settling, fast mode | time to stay within 1 mV, share of the judged cycles' phases | 0.41 (tt) | 0.41 | 0.62 (ss_cold) | | 0.8 |
+| Auto-zero settling, low power | the same | 0.19 (tt) | 0.19 | 0.26 (ss_cold) | | 0.8 |
+| Auto-zero ringing, fast mode | loop-step bench, each stage output's swing past its end value over its largest excursion | 0 | 0 | 0 | % | 2 |
+| Auto-zero ringing, low power | the same | 0 | 0 | 0 | % | 2 |
+| Auto-zero loop phase margin, fast mode | least over both stages, differential and common mode | 84.7 (ss_cold) | 93.1 | 94.7 (ff_hot) | deg | at least 70 |
+| Auto-zero loop phase margin, low power | the same | 95.7 (ss_cold) | 97.0 | 98.3 (ff_hot) | deg | at least 70 |
+| Distance from the stored point as each short closes | a1s - a1r / a2s - a2r, fast mode | 0.42 / 2.05 (ff_hot) | 0.47 / 3.25 | 1.44 / 6.57 (ss_cold) | mV | 10 |
+| Distance from the stored point as each short closes | low power | 0.19 / 2.55 (tt) | 0.19 / 2.55 | 2.05 / 4.04 (ss_cold) | mV | 10 |
+| Lowest latch input common mode at the strobe | fast / low power | 0.68 / 0.69 (ss_cold) | 0.72 / 0.72 | 0.73 / 0.72 (ff_hot) | V | at least 0.45 |
+| Highest latch input common mode at the strobe | fast / low power | 0.71 / 0.71 (ss_cold) | 0.75 / 0.74 | 0.75 / 0.75 (tt / ff_hot) | V | at most 1.3 |
 | Wrong decisions, near level late in compare | fast mode, 8 ns before the edge | 0 | 0 | 0 | | 0 |
 | Wrong decisions, near level late in compare | low power, 20 ns before the edge | 0 | 0 | 2 (ss_cold) | | 0, missed at ss_cold |
-| Input-referred noise (estimate, stretch) | .noise at the auto-zero point plus kT/C | 488 (tt) | 488 | 1752 (ss_cold) | µV rms | 300, missed |
+| Input-referred noise (estimate, stretch) | .noise at the auto-zero point plus kT/C | 486 (tt) | 486 | 1745 (ss_cold) | µV rms | 300, missed |
 | Wrong decisions under supply ripple (stretch) | 50 mV at 10 MHz, fast mode | 0 | 0 | 1 (ss_cold, vref 0.9 V) | | 0, missed |
 | inp setup time | fast mode, before the rising edge at the clk pin | 5.16 (ff_hot) | 6.2 | 6.25 (ss_cold) | ns | |
 | inp hold time | fast mode, after the rising edge at the clk pin | 0.40 (tt) | 0.40 | 0.55 (ss_cold) | ns | |
@@ -78,22 +82,22 @@ Unless a row says otherwise, the figures come from the extracted core in `.ci/ru
 | inp hold time | low-power mode, after the rising edge at the clk pin, negative when the level may leave before it | -0.75 (ss_cold) | -0.20 | 0.04 (ff_hot) | ns | |
 | First correct decision after a change of speed | either direction, counted from the decision at the edge that applies it | 0 | 0 | 0 | decisions | |
 | Decisions that valid masks after a change of speed | skiaz_ctrl | 1 | 1 | 1 | decisions | |
-| Model offset against the transistors | without mismatch, both read on the offset stair | 0.25 (tt, ff_hot) | 0.25 | 0.50 (ss_cold, vref 1.4 V) | mV | 0.5 |
+| Model offset against the transistors | without mismatch, both read on the offset stair | 0.25 (tt) | 0.25 | 0.50 (ss_cold, vref 1.4 V; ff_hot, vref 0.3 and 0.9 V) | mV | 0.5 |
 
-The setup and hold times come from the sweeps of Input setup and hold (`signoff sim benches/blocks/timing.toml inp_timing` and `inp_timing_lowpower`), which move every level of the decision sequence in time, on the extracted core at vref 0.9 V. Both sweeps ran on the present clock generator, one corner at a time. The fast-mode figures are within 0.5 ns (setup) and 0.2 ns (hold) of the true figure, and are the same as before the shorts closed from the reference switch's boost command. The low-power figures are within 5 ns (setup) and 0.5 ns (hold). In low power the setup time is set by a 5 mV level that follows a full-range level on the other side of vref, which one slice of each stage must bring back from the rail. The late_lowpower bench, run again at ss_cold on the present clock generator, gave the same 2 wrong decisions at each vref. The speed-change figures come from the speed_change bench (below). The model row comes from the model bench in the same run, which compares the model's offset without mismatch with the transistors' offset stair without mismatch. Both are read on the same 0.25 mV stair, so the difference moves in steps of 0.25 mV, and at ss_cold with vref 1.4 V it sits on the limit. The noise row is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
+The setup and hold times come from the sweeps of Input setup and hold (`signoff sim benches/blocks/timing.toml inp_timing` and `inp_timing_lowpower`), which move every level of the decision sequence in time, on the extracted core at vref 0.9 V. Both sweeps ran on the present clock generator, one corner at a time. The fast-mode figures are within 0.5 ns (setup) and 0.2 ns (hold) of the true figure, and are the same as before the shorts closed from the reference switch's boost command. The low-power figures are within 5 ns (setup) and 0.5 ns (hold). In low power the setup time is set by a 5 mV level that follows a full-range level on the other side of vref, which one slice of each stage must bring back from the rail. The late_lowpower bench, run again at ss_cold on the present clock generator, gave the same 2 wrong decisions at each vref. The speed-change figures come from the speed_change bench (below). The model row comes from the model bench in the same run, which compares the model's offset without mismatch with the transistors' offset stair without mismatch. Both are read on the same 0.25 mV stair, so the difference moves in steps of 0.25 mV, and at ss_cold with vref 1.4 V and at ff_hot with vref 0.3 and 0.9 V it sits on the limit. The noise row is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
 
-Supply current against mode, from the same run:
+Supply current against mode. The tt figures are from the same run, and those at ss_cold and ff_hot, where the supply rows are not judged, from `signoff sim signoff/skiaz.toml fast lowpower --corner tt,ss_cold,ff_hot` on the extracted core at commit 5c8e9e2, whose cells, layout and benches commit 3a885c9 carries unchanged:
 
 | Mode | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| fast, 50 MS/s | 0.33 mA | 1.24 mA | 2.39 mA |
-| low power, 5 MS/s | 90.9 µA | 326 µA | 625 µA |
+| fast, 50 MS/s | 0.35 mA | 1.25 mA | 2.41 mA |
+| low power, 5 MS/s | 92.3 µA | 328 µA | 628 µA |
 
 ## Timing
 
 ![Phases over one fast-mode cycle at tt](phases_tt.png)
 
-The clock generator's phases over one fast-mode cycle at tt, from `signoff sim benches/blocks/logic.toml clkgen --corner tt --at speed=1` (schematic) and `scripts/plot_phases.py`. At the rising edge of clk `in` opens first and sets the sampling instant, lclk strobes the latch, `ref` closes once the latch has decided, and the equalizers eq1 and eq2 bring each pair of stage outputs together until az1 and az2 close. At the falling edge az1 opens, then az2 after a gap that stores stage 1's injection, then `ref` opens and `in` closes. rclk registers out into q. In low-power mode az2 opens 4.9 ns after the falling edge at tt against 1.5 ns in fast mode.
+The clock generator's phases over one fast-mode cycle at tt, from `signoff sim benches/blocks/logic.toml clkgen --corner tt --at speed=1` (schematic) and `scripts/plot_phases.py`. At the rising edge of clk `in` opens first and sets the sampling instant, lclk strobes the latch, `ref` closes once the latch has decided, and the equalizers eq1 and eq2 bring each pair of stage outputs together until az1 and az2 close. The shorts close from the reference switch's boost command plus a delay, 1.5 ns later at tt (0.95 ns at ff_hot, 3.1 ns at ss_cold), so each closes once f is back at the threshold. In low-power mode they close at least 10 ns after `ref`. At the falling edge az1 opens, then az2 after a gap that stores stage 1's injection, then `ref` opens and `in` closes. rclk registers out into q. In low-power mode az2 opens 4.9 ns after the falling edge at tt against 1.5 ns in fast mode.
 
 ## Change of speed
 
