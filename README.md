@@ -149,6 +149,7 @@ Records that are too long for CI are make targets, and their results are recorde
 | make timing | the inp setup and hold sweeps in fast and low-power mode at every corner | benches/blocks/timing.md |
 | make speed | the speed-change bench at every corner and threshold | doc/datasheet.md |
 | make phases | the clock generator at tt and the timing diagram doc/phases_tt.png | doc/datasheet.md |
+| make wiring | the wiring figures of the newest extracted core under build/signoff against their budgets | README, Layout, and signoff/pending |
 
 `signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make test` fails on SIGNOFF FAIL or ERROR.
 
