@@ -12,7 +12,7 @@ x3 a y yo en enb vb vdd vss skiaz_slice
 * s is the short's input side, tied to a one level up; the loop-gain bench breaks the loop there
 * standard-vt nfet keeps the off-state leakage low while a is driven far from its trip point in compare
 * the trip point sits near 0.73 V, so the nfet carries the short; 20 um keeps every loop's phase
-* margin above 85 degrees at ss_cold
+* margin above 80 degrees at ss_cold on the extracted core (stage 2 takes 10 um more in skiaz_half)
 xsn s az y vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * long pfet: at l = 0.15 it leaks about 60 nA from a railed output into the stored input
 * at ff, 85 C, where l = 0.5 leaks under 1 pA
