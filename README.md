@@ -49,7 +49,11 @@ All analog circuits are hand-written SPICE on the SKY130 PDK (nfet_01v8, pfet_01
 | out | output | logic | 1 when inp was above vref at the last rising edge of clk |
 | q | output | logic | out registered on rclk (falling edge of clk plus about 0.2 ns) |
 
-In fast mode inp must reach its level, through the bench's 1 kOhm and 0.5 pF, 6.25 ns before the rising edge of clk at the pin and hold it for 0.55 ns after it, the worst over the corners of the inp_timing sweep (Input setup and hold, extracted core). The late_fast bench keeps its near level 8 ns before the edge. In low-power mode inp must reach its level 45.25 ns before the rising edge at ss_cold (20.2 ns at tt and 12.16 ns at ff_hot, inp_timing_lowpower sweep, extracted core) and hold it for 0.04 ns after it at ff_hot, while at tt and ss_cold it may leave 0.20 and 0.75 ns before the edge. The late_lowpower bench gives the near level only 20 ns, which is not enough at ss_cold after a full-range level (see Open items).
+inp setup and hold times are counted from the centre of the source's 1 ns ramp, behind the bench's 1 kOhm and 0.5 pF, to the 50 % crossing of clk at the pin, so the pin itself settles later. The inp_timing sweeps that give them (Input setup and hold, extracted core) ran at vref 0.9 V only.
+
+In fast mode the sweep gives a setup time of 6.25 ns and a hold time of 0.55 ns, the worst over the corners. At vref 0.3 and 1.4 V a full-range level on the other side of vref is a 1.1 V step away, and a 5 mV level that arrives at the sweep's setup time after it is misread at tt and ss_cold at both thresholds, and at ff_hot at vref 1.4 V. The late_fast bench centres its near level 7.75 ns before the crossing at ss_cold (7.7 ns at tt, 7.66 ns at ff_hot) after a far level on the other side, and gave no wrong decision at any corner or threshold (Results), so 7.75 ns is the setup time to use over the whole threshold range.
+
+In low-power mode the sweep gives a setup time of 45.25 ns at ss_cold (20.2 ns at tt and 12.16 ns at ff_hot) and a hold time of 0.04 ns at ff_hot, while at tt and ss_cold the level may leave 0.20 and 0.75 ns before the edge. The sweep moves every level by the same time, so each level lasts a whole period. The setup time therefore holds only when the level then stays for the rest of the period, and the hold time only when the level has been there for a whole period before the edge. They do not make one window. A 5 mV level present only from the setup time before its edge to the hold time after it, between full-range levels on the other side of vref, is misread at every threshold at tt and ss_cold, and at vref 0.3 V at ff_hot. The late_lowpower bench gives the near level only 20 ns, which is not enough at ss_cold after a full-range level (see Open items).
 
 ## Control logic
 
@@ -250,6 +254,6 @@ The offset row is missed at ss_cold on the extracted core. On the extracted core
 
 In low-power mode at ss_cold a near level that arrives 20 ns before the edge after a full-range level on its other side is still misread, also with the shorts closing at least 10 ns after `ref`, because one slice's gm cannot recover in time. The low-power setup sweep puts the setup time at that corner at 45.25 ns (Late near level in low-power mode at ss_cold, attempt 4).
 
-The switch stress rule is missed by 0.11 to 0.15 V: the in switch's plate reset sees 2.09 V gate to drain at ff_hot, and the reference switch's plate-gate pfet 2.13 V gate to source at ss, -40 °C, 1.98 V, because the bottom plate dips below vss as the switch opens. The kit on this machine gives no limit for the 1.8 V devices' body terminals, so gate and drain to body (2.12 V) are printed and not judged.
+Inside the decided inp range the project's 1.98 V device-voltage rule is missed in the switches by 0.11 to 0.15 V: the in switch's plate reset sees 2.09 V gate to drain at ff_hot, and the reference switch's plate-gate pfet 2.13 V gate to source at ss, -40 °C, 1.98 V, because the bottom plate dips below vss as the switch opens. The kit on this machine gives no limit for the 1.8 V devices' body terminals, so gate and drain to body (2.12 V) are printed and not judged. At the ends of the tolerated inp range the rule is missed further, and outside the switches too. With inp at 0 V and vref 1.4 V, stage 1's pfet auto-zero short and its nfet dummies on a1s see more than 1.98 V, because the far plate's step drives a1s below vss while az1b sits at vdd. Decisions after inp at 0 V and at vdd are right.
 
 The model_offset row is met with no margin at ss_cold, vref 1.4 V, and at ff_hot, vref 0.3 and 0.9 V, where model and transistors differ by the 0.5 mV limit on the 0.25 mV stair. The model takes each half's own injection steps, which brought it to the transistors' -0.875 mV at ss_cold, vref 1.4 V, after stage 2's shorts were widened, and its in switch term stays small, since the share of the sampling step that reaches the strobe does not hold for a step in one half alone.

@@ -42,7 +42,7 @@ skiaz_ctrl (standard cells, sky130_fd_sc_hd):
 | Clock duty cycle | 50 | 50 | % |
 | vref | 0.3 | 1.4 | V |
 | inp, decided | 0.3 | 1.4 | V |
-| inp, tolerated | 0 | vdd | V |
+| inp, tolerated, with the project's 1.98 V device-voltage rule missed over this range | 0 | vdd | V |
 
 Every figure was taken with inp and vref driven through 1 kOhm with 0.5 pF at each pin, the clock through sky130_fd_sc_hd__clkbuf_4, the supply through 1 Ohm, and out and q each loaded by sky130_fd_sc_hd__inv_2 and 20 fF.
 
@@ -59,8 +59,8 @@ Unless a row says otherwise, the figures come from the extracted core in `.ci/ru
 | Clock edge to out | fast mode, 5 mV overdrive | 0.68 (ff_hot) | 0.83 | 1.54 (ss_cold) | ns | 2 |
 | Residual offset, \|mean\| + 3 sigma | fast mode, vref 0.9 V, 30 mismatch samples | 1.57 (tt) | 1.57 | 4.66 (ss_cold) | mV | 3, missed at ss_cold |
 | Residual offset on the schematic | the same, ss_cold, `--schematic` | | | 1.71 | mV | |
-| Supply current, fast mode | 50 MS/s | 0.35 (ss_cold) | 1.25 | 2.41 (ff_hot) | mA | 1.4 at tt |
-| Supply current, low-power mode | 5 MS/s | 92.3 (ss_cold) | 328 | 628 (ff_hot) | µA | 400 at tt |
+| Supply current, fast mode | 50 MS/s, inp within 5 mV of vref | 0.35 (ss_cold) | 1.25 | 2.41 (ff_hot) | mA | 1.4 at tt |
+| Supply current, low-power mode | 5 MS/s, inp within 5 mV of vref | 92.3 (ss_cold) | 328 | 628 (ff_hot) | µA | 400 at tt |
 | Start-up | decisions after a 100 ns supply ramp before all are right | 0 | 0 | 0 | cycles | 2 |
 | Auto-zero settling, fast mode | time to stay within 1 mV, share of the judged cycles' phases | 0.41 (tt) | 0.41 | 0.62 (ss_cold) | | 0.8 |
 | Auto-zero settling, low power | the same | 0.19 (tt) | 0.19 | 0.26 (ss_cold) | | 0.8 |
@@ -76,17 +76,23 @@ Unless a row says otherwise, the figures come from the extracted core in `.ci/ru
 | Wrong decisions, near level late in compare | low power, 20 ns before the edge | 0 | 0 | 2 (ss_cold) | | 0, missed at ss_cold |
 | Input-referred noise (estimate, stretch) | .noise at the auto-zero point plus kT/C | 486 (tt) | 486 | 1745 (ss_cold) | µV rms | 300, missed |
 | Wrong decisions under supply ripple (stretch) | 50 mV at 10 MHz, fast mode | 0 | 0 | 1 (ss_cold, vref 0.9 V) | | 0, missed |
-| inp setup time | fast mode, before the rising edge at the clk pin | 5.16 (ff_hot) | 6.2 | 6.25 (ss_cold) | ns | |
-| inp hold time | fast mode, after the rising edge at the clk pin | 0.40 (tt) | 0.40 | 0.55 (ss_cold) | ns | |
-| inp setup time | low-power mode, before the rising edge at the clk pin | 12.16 (ff_hot) | 20.2 | 45.25 (ss_cold) | ns | |
-| inp hold time | low-power mode, after the rising edge at the clk pin, negative when the level may leave before it | -0.75 (ss_cold) | -0.20 | 0.04 (ff_hot) | ns | |
+| inp setup time | fast mode, vref 0.9 V only, see below | 5.16 (ff_hot) | 6.2 | 6.25 (ss_cold) | ns | |
+| inp hold time | fast mode, vref 0.9 V | 0.40 (tt) | 0.40 | 0.55 (ss_cold) | ns | |
+| inp setup time | low-power mode, vref 0.9 V, level then held to the end of the period | 12.16 (ff_hot) | 20.2 | 45.25 (ss_cold) | ns | |
+| inp hold time | low-power mode, vref 0.9 V, level present for a whole period before the edge, negative when it may leave before the edge | -0.75 (ss_cold) | -0.20 | 0.04 (ff_hot) | ns | |
 | First correct decision after a change of speed | either direction, counted from the decision at the edge that applies it | 0 | 0 | 0 | decisions | |
 | Decisions that valid masks after a change of speed | skiaz_ctrl | 1 | 1 | 1 | decisions | |
 | Model offset against the transistors | without mismatch, both read on the offset stair | 0.25 (tt) | 0.25 | 0.50 (ss_cold, vref 1.4 V; ff_hot, vref 0.3 and 0.9 V) | mV | 0.5 |
 
-The setup and hold times come from the sweeps of Input setup and hold (`signoff sim benches/blocks/timing.toml inp_timing` and `inp_timing_lowpower`), which move every level of the decision sequence in time, on the extracted core at vref 0.9 V. Both sweeps ran on the present clock generator, one corner at a time. The fast-mode figures are within 0.5 ns (setup) and 0.2 ns (hold) of the true figure, and are the same as before the shorts closed from the reference switch's boost command. The low-power figures are within 5 ns (setup) and 0.5 ns (hold). In low power the setup time is set by a 5 mV level that follows a full-range level on the other side of vref, which one slice of each stage must bring back from the rail. The late_lowpower bench, run again at ss_cold on the present clock generator, gave the same 2 wrong decisions at each vref. The speed-change figures come from the speed_change bench (below). The model row comes from the model bench in the same run, which compares the model's offset without mismatch with the transistors' offset stair without mismatch. Both are read on the same 0.25 mV stair, so the difference moves in steps of 0.25 mV, and at ss_cold with vref 1.4 V and at ff_hot with vref 0.3 and 0.9 V it sits on the limit. The noise row is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
+The setup and hold times come from the sweeps of Input setup and hold (`signoff sim benches/blocks/timing.toml inp_timing` and `inp_timing_lowpower`), which move every level of the decision sequence in time, on the extracted core at vref 0.9 V. Both sweeps ran on the present clock generator, one corner at a time. Each time is counted from the centre of the source's 1 ns ramp, behind the 1 kOhm and 0.5 pF, to the 50 % crossing of clk at the pin, so the pin itself settles later. The fast-mode figures are within 0.5 ns (setup) and 0.2 ns (hold) of the true figure, and are the same as before the shorts closed from the reference switch's boost command. The low-power figures are within 5 ns (setup) and 0.5 ns (hold).
 
-Supply current against mode. The tt figures are from the same run, and those at ss_cold and ff_hot, where the supply rows are not judged, from `signoff sim signoff/skiaz.toml fast lowpower --corner tt,ss_cold,ff_hot` on the extracted core at commit 5c8e9e2, whose cells, layout and benches commit 3a885c9 carries unchanged:
+At vref 0.3 and 1.4 V the step from a full-range level on the other side of vref is 1.1 V, against 0.5 to 0.6 V at vref 0.9 V. A 5 mV level that arrives at the fast-mode setup time after such a step is misread at tt and ss_cold at both thresholds, and at ff_hot at vref 1.4 V, because it must charge Cc1 through the switch and the pin's 1 kOhm after `in` has closed. The late_fast bench centres its near level 7.75 ns before the crossing at ss_cold (7.7 ns at tt, 7.66 ns at ff_hot) after a far level on the other side, and gave no wrong decision at any corner or threshold, so 7.75 ns is the fast-mode setup time to use over the whole threshold range.
+
+In low power the setup time is set by a 5 mV level that follows a full-range level on the other side of vref, which one slice of each stage must bring back from the rail. The low-power sweep moves every level by the same time, so each level lasts a whole period. Its setup time holds only when the level then stays for the rest of the period, and its hold time only when the level has been there for a whole period before the edge. The two do not make one window. A 5 mV level present only from the setup time before its edge to the hold time after it, between full-range levels on the other side of vref, is misread at every threshold at tt and ss_cold, and at vref 0.3 V at ff_hot, because the stages have not recovered from the far level before it and the level leaves again before the late part of the compare phase. The late_lowpower bench, run again at ss_cold on the present clock generator, gave the same 2 wrong decisions at each vref.
+
+The speed-change figures come from the speed_change bench (below). The model row comes from the model bench in the same run, which compares the model's offset without mismatch with the transistors' offset stair without mismatch. Both are read on the same 0.25 mV stair, so the difference moves in steps of 0.25 mV, and at ss_cold with vref 1.4 V and at ff_hot with vref 0.3 and 0.9 V it sits on the limit. The noise row is an estimate from .noise with the switches held static, where a bootstrapped switch carries no boost, so it overstates the switches' noise, most at ss_cold.
+
+Supply current against mode, with inp within 5 mV of vref. The tt figures are from the same run, and those at ss_cold and ff_hot, where the supply rows are not judged, from `signoff sim signoff/skiaz.toml fast lowpower --corner tt,ss_cold,ff_hot` on the extracted core at commit 5c8e9e2, whose cells, layout and benches commit 3a885c9 carries unchanged:
 
 | Mode | ss_cold | tt | ff_hot |
 |---|---|---|---|
@@ -119,7 +125,7 @@ The transition curve spreads that offset by a Gaussian whose sigma adds the kT/C
 
 ![Transition curves from the model](model_transition.png)
 
-| Figure, from the model, vref 0.9 V | tt | ss_cold | ff_hot |
+| Figure, from the earlier model (commit 85c1333), vref 0.9 V | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | residual offset without mismatch (mV) | 0.145 | 0.205 | 0.369 |
 | input noise, kT/C and .noise estimate (µV rms) | 530 | 1737 | 611 |
@@ -136,7 +142,7 @@ An input tone at n × f_clk + d is sampled as a tone at d. Its gain at the decis
 | 3 × f_clk | -6.6 | -17.2 | -2.9 |
 | 5 × f_clk | -13.3 | -22.5 | -6.8 |
 
-These come from `make model` (`signoff sim signoff/skiaz.toml model --corner tt,ss_cold,ff_hot --at vref=0.9`, then `python3 -m model.report`) on the tree of commit 85c1333 with the model added.
+These tables and both plots come from `make model` (`signoff sim signoff/skiaz.toml model --corner tt,ss_cold,ff_hot --at vref=0.9`, then `python3 -m model.report`) on the tree of commit 85c1333 with the model added. That earlier model gave both halves the signal half's injection steps, and neither the tables nor the plots were made again with the present one. With each half's own steps, the model bench on the extracted core at commit 5c8e9e2 (`signoff sim signoff/skiaz.toml model --corner tt,ss_cold,ff_hot --at vref=0.3,0.9,1.4`) gives a residual offset without mismatch of -0.29 to -0.31 mV at tt, -0.28 to -0.31 mV at ss_cold and -0.11 to -0.13 mV at ff_hot over the three thresholds.
 
 ## Logic
 
